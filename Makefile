@@ -1,0 +1,50 @@
+# ===========================================================================
+# Makefile - bundledelta build, main run and tests
+# ===========================================================================
+SHELL   := /bin/bash
+CONFIG  := signoff/bundledelta.toml
+CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist run test unit signoff pending clean
+
+all: netlist
+
+# ---------------------------------------------------------------------------
+# Netlists from the schematics
+# ---------------------------------------------------------------------------
+netlist: $(NETLIST)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set undo_type memory' $<
+	@test -s $@
+
+# ---------------------------------------------------------------------------
+# Main job and tests
+# ---------------------------------------------------------------------------
+run: netlist
+	signoff sim $(CONFIG) mod_fr --corner tt
+
+test: netlist unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+# Every configuration, whole; OPEN (all failures pending) passes, FAIL and ERROR stop
+signoff: netlist pending
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending || true
+
+clean:
+	rm -rf build
