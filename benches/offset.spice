@@ -1,0 +1,143 @@
+bundledelta first integrator offset, zero input, DAC pattern 1001 0110
+* ===========================================================================
+* offset.spice - integ1 drift over a zero-mean DAC pattern, full rate
+* ===========================================================================
+.include $ROOT/spice/si_integrator.spice
+
+* ---------------------------------------------------------------------------
+* Timing
+* ---------------------------------------------------------------------------
+.param half    = 31.25n
+.param period  = {2 * half}
+.param edge    = 0.375n
+.param ramp    = 200n
+.param start   = {12 * half - 5n}
+.param clocks  = 12
+.param tstop   = {12 * half + (2 * clocks + 3) * half - 3n}
+.csparam start  = {start}
+.csparam period = {period}
+.csparam clocks = {clocks}
+.csparam tstop  = {tstop}
+
+* ---------------------------------------------------------------------------
+* Supplies and static pins
+* ---------------------------------------------------------------------------
+vsup    vdd    0     pwl(0 0 {ramp} {vdd})
+vdec    vddd   0     pwl(0 0 {ramp} {vdd})
+rmode   mode   0     1k
+rrange  range  0     1k
+rtest   test   vdd   1k
+
+* ---------------------------------------------------------------------------
+* Clocks, 0.3 ns edges at 10 to 90 %
+* ---------------------------------------------------------------------------
+vphc    phc    0     pulse(0 {vdd} 0       {edge} {edge} {12.0n - edge} {half})
+vphf    phf    0     pulse(0 {vdd} 12.75n  {edge} {edge} {12.0n - edge} {half})
+vphh    phh    0     pulse(0 {vdd} 25.5n   {edge} {edge} {5.0n - edge}  {half})
+rphc    phc    ph_c  100
+rphf    phf    ph_f  100
+rphh    phh    ph_h  100
+
+* ---------------------------------------------------------------------------
+* Zero input, reference and monitors
+* ---------------------------------------------------------------------------
+vcm     cm     0     0.9
+iin     cm     iin   0
+rsrc    iin    cm    1meg
+csrc    iin    cm    1p
+iref    0      iref  10u
+rref    iref   0     10meg
+vmon1   m1s    0     0.9
+rmon1   m1s    mon1  100
+vmon2   m2s    0     0.9
+rmon2   m2s    mon2  100
+
+* ---------------------------------------------------------------------------
+* DAC pattern
+* ---------------------------------------------------------------------------
+* A 3-bit counter clocked by the strobe, so the bit changes in the B half as
+* the comparator's would. Before start only q0 runs and the bit alternates,
+* which keeps y1 within 1 FS of where it powered up. The upper bits are
+* released at the first bitclk rise after start with q0 low, so the pattern
+* begins on clock 1 or 2 after start; the measurement aligns on it.
+vrst    rsts   0     pwl(0 0 {start - 0.5n} 0 {start + 0.5n} {vdd})
+rrst    rsts   rstn  100
+xsync   bitclk arm rstn 0 0 vddd vddd run sky130_fd_sc_hd__dfrtp_1
+xarm    d0 run 0 0 vddd vddd arm sky130_fd_sc_hd__or2_1
+xq0     strobe d0 0 0 vddd vddd q0 sky130_fd_sc_hd__dfxtp_1
+xq1     strobe d1 run 0 0 vddd vddd q1 sky130_fd_sc_hd__dfrtp_1
+xq2     strobe d2 run 0 0 vddd vddd q2 sky130_fd_sc_hd__dfrtp_1
+xd0     q0 0 0 vddd vddd d0 sky130_fd_sc_hd__inv_1
+xd1     q0 q1 0 0 vddd vddd d1 sky130_fd_sc_hd__xor2_1
+xc01    q0 q1 0 0 vddd vddd c01 sky130_fd_sc_hd__and2_1
+xd2     q2 c01 0 0 vddd vddd d2 sky130_fd_sc_hd__xor2_1
+xbit    q0 q1 q2 0 0 vddd vddd pbit sky130_fd_sc_hd__xnor3_1
+xbitb   q0 q1 q2 0 0 vddd vddd pbitb sky130_fd_sc_hd__xor3_1
+rbit    pbit   bit   100
+rbitb   pbitb  bitb  100
+
+* ---------------------------------------------------------------------------
+* integ1 with its input stage, DAC, bias and clocks; integ2 and cmp as load
+* ---------------------------------------------------------------------------
+xclk    ph_c ph_f ph_h mode ca cab fa fab cb cbb fb fbb park parkb bitclk selb strobe lp lpb
++       vdd 0 clkgen
+xbias   iref mode range vbcg ibg1 ibg2 ibl1 ibl2 ibi ibd ibc vbp vbpc vbn vbnc vdd 0 bias
+xin     iin x1 ob1_1 x2 oa2_1 ob1_2 mon1 mon2 dump bitclk selb test vbcg ibi ibd vdd 0
++       input_stage
+xdac    x1 dump bit bitb bitclk selb range vbp vbpc vbn vbnc vdd 0 dac
+xint1   x1 cmpin oa2_1 ob1_1 dump ca cab fa fab cb cbb fb fbb park parkb lp lpb
++       vbcg ibg1 ibl1 vdd 0 si_integrator
+xint2   x2 cmpin cmpin ob1_2 dump ca cab fa fab cb cbb fb fbb park parkb lp lpb
++       vbcg ibg2 ibl2 vdd 0 si_integrator
+xcmp    cmpin strobe cbit cbitb vbcg ibc vdd 0 cmp
+
+* ---------------------------------------------------------------------------
+* Wire loads as in the top level
+* ---------------------------------------------------------------------------
+cw_x1      x1      0  5f
+cw_x2      x2      0  5f
+cw_ob1_1   ob1_1   0  10f
+cw_oa2_1   oa2_1   0  8f
+cw_ob1_2   ob1_2   0  12f
+cw_cmpin   cmpin   0  10f
+cw_dump    dump    0  20f
+cw_bit     bit     0  10f
+cw_bitb    bitb    0  10f
+cw_cbit    cbit    0  10f
+cw_cbitb   cbitb   0  10f
+cw_sel     bitclk  0  10f
+cw_selb    selb    0  10f
+cw_strobe  strobe  0  10f
+cw_ca      ca      0  15f
+cw_cab     cab     0  15f
+cw_fa      fa      0  15f
+cw_fab     fab     0  15f
+cw_cb      cb      0  15f
+cw_cbb     cbb     0  15f
+cw_fb      fb      0  15f
+cw_fbb     fbb     0  15f
+cw_park    park    0  15f
+cw_parkb   parkb   0  15f
+cw_lp      lp      0  15f
+cw_lpb     lpb     0  15f
+cw_vbcg    vbcg    0  20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save bitclk bit ph_f vdd vmon1#branch
+tran 1n $&tstop 0 1n
+
+let phf   = v(ph_f)
+let imon1 = -i(vmon1)
+wrdata offset_wave.txt bitclk bit phf vdd imon1
+
+echo "start $&start"      > offset_setup.txt
+echo "period $&period"   >> offset_setup.txt
+echo "clocks $&clocks"   >> offset_setup.txt
+echo "first 4"           >> offset_setup.txt
+echo "last 12"           >> offset_setup.txt
+.endc
+.end

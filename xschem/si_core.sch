@@ -1,0 +1,430 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {si_core.sch - class AB S2I memory pairs with copies} 0 -320 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 0 -200 0 0 {name=p1 lab=x}
+C {devices/ipin.sym} 80 -200 0 0 {name=p2 lab=gn}
+C {devices/ipin.sym} 160 -200 0 0 {name=p3 lab=gp}
+C {devices/ipin.sym} 240 -200 0 0 {name=p4 lab=vrn}
+C {devices/ipin.sym} 320 -200 0 0 {name=p5 lab=vrp}
+C {devices/ipin.sym} 400 -200 0 0 {name=p6 lab=ca}
+C {devices/ipin.sym} 480 -200 0 0 {name=p7 lab=cab}
+C {devices/ipin.sym} 560 -200 0 0 {name=p8 lab=fa}
+C {devices/ipin.sym} 640 -200 0 0 {name=p9 lab=fab}
+C {devices/ipin.sym} 720 -200 0 0 {name=p10 lab=cb}
+C {devices/ipin.sym} 800 -200 0 0 {name=p11 lab=cbb}
+C {devices/ipin.sym} 880 -200 0 0 {name=p12 lab=fb}
+C {devices/ipin.sym} 960 -200 0 0 {name=p13 lab=fbb}
+C {devices/opin.sym} 1040 -200 0 0 {name=p14 lab=oa1}
+C {devices/opin.sym} 1120 -200 0 0 {name=p15 lab=oa2}
+C {devices/opin.sym} 1200 -200 0 0 {name=p16 lab=ob1}
+C {devices/opin.sym} 1280 -200 0 0 {name=p17 lab=ob2}
+C {devices/ipin.sym} 1360 -200 0 0 {name=p18 lab=lp}
+C {devices/ipin.sym} 1440 -200 0 0 {name=p19 lab=lpb}
+C {devices/iopin.sym} 1520 -200 0 0 {name=p20 lab=vdd}
+C {devices/iopin.sym} 1600 -200 0 0 {name=p21 lab=vss}
+T {Pair ac} 0 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNac L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l22 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l24 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l25 sig_type=std_logic lab=vss}
+T {W 24: carries Iq + 2 FS at the gn the gga reaches, ss cold} 40 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MPac L=0.35 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l27 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l28 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l29 sig_type=std_logic lab=vdd}
+T {L 0.35 minimum for lvt PMOS, W for Iq + 2 FS} 40 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=SNac L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l30 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l31 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l32 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {Ron x gate C well above crossover} 340 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=DNac L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 120 0 0 {name=l34 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 320 180 0 0 {name=l35 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l36 sig_type=std_logic lab=cab}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l37 sig_type=std_logic lab=vss}
+T {half-size dummy} 340 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=SPac L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l38 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l39 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l40 sig_type=std_logic lab=cab}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=DPac L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l42 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 320 480 0 0 {name=l43 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l44 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l45 sig_type=std_logic lab=vdd}
+T {half-size dummy} 340 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=CNac L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l48 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l49 sig_type=std_logic lab=vdd}
+T {gate C sets crossover and kT/C} 40 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=CPac L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 420 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l52 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=LNac L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l54 sig_type=std_logic lab=lpnac}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l55 sig_type=std_logic lab=lpnac}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l56 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l57 sig_type=std_logic lab=vdd}
+T {low-power gate C, 1.8 x pair gate C} 40 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=KNac L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l59 sig_type=std_logic lab=lpnac}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l60 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=LPac L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l62 sig_type=std_logic lab=lppac}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l63 sig_type=std_logic lab=lppac}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l64 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=KPac L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 720 0 0 {name=l66 sig_type=std_logic lab=lppac}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 750 0 0 {name=l68 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {devices/parax_cap.sym} 150 900 0 0 {name=CWNac gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 150 890 0 0 {name=l70 sig_type=std_logic lab=nac}
+C {devices/parax_cap.sym} 200 900 0 0 {name=CWPac gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 200 890 0 0 {name=l71 sig_type=std_logic lab=pac}
+T {Pair af} 700 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MNaf L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l72 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l74 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l75 sig_type=std_logic lab=vss}
+T {W 24: carries Iq + 2 FS at the gn the gga reaches, ss cold} 740 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 150 0 0 {name=MPaf L=0.35 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 120 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 180 0 0 {name=l77 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 680 150 0 0 {name=l78 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 720 150 0 0 {name=l79 sig_type=std_logic lab=vdd}
+T {L 0.35 minimum for lvt PMOS, W for Iq + 2 FS} 740 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=SNaf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l80 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l81 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l82 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {Ron x gate C well above crossover} 1040 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=DNaf L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l84 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 1020 180 0 0 {name=l85 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l86 sig_type=std_logic lab=fab}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l87 sig_type=std_logic lab=vss}
+T {half-size dummy} 1040 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=SPaf L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l88 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l89 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l90 sig_type=std_logic lab=fab}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=DPaf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l92 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l93 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 980 450 0 0 {name=l94 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l95 sig_type=std_logic lab=vdd}
+T {half-size dummy} 1040 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=CNaf L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 330 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l98 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 720 300 0 0 {name=l99 sig_type=std_logic lab=vdd}
+T {gate C sets crossover and kT/C} 740 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 450 0 0 {name=CPaf L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 420 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 480 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 450 0 0 {name=l102 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 720 450 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=LNaf L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 570 0 0 {name=l104 sig_type=std_logic lab=lpnaf}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l105 sig_type=std_logic lab=lpnaf}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l106 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 720 600 0 0 {name=l107 sig_type=std_logic lab=vdd}
+T {low-power gate C, 1.8 x pair gate C} 740 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=KNaf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 0 {name=l108 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 630 0 0 {name=l109 sig_type=std_logic lab=lpnaf}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l110 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 750 0 0 {name=LPaf L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 720 0 0 {name=l112 sig_type=std_logic lab=lppaf}
+C {devices/lab_pin.sym} 720 780 0 0 {name=l113 sig_type=std_logic lab=lppaf}
+C {devices/lab_pin.sym} 680 750 0 0 {name=l114 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 720 750 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=KPaf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 720 0 0 {name=l116 sig_type=std_logic lab=lppaf}
+C {devices/lab_pin.sym} 1020 780 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 750 0 0 {name=l118 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1020 750 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=RNaf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 870 0 0 {name=l120 sig_type=std_logic lab=vrn}
+C {devices/lab_pin.sym} 1020 930 0 0 {name=l121 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 980 900 0 0 {name=l122 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 1020 900 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {fine reset to the replica} 1040 890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1050 0 0 {name=RPaf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1020 0 0 {name=l124 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 1020 1080 0 0 {name=l125 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 980 1050 0 0 {name=l126 sig_type=std_logic lab=cab}
+C {devices/lab_pin.sym} 1020 1050 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {devices/parax_cap.sym} 850 900 0 0 {name=CWNaf gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 850 890 0 0 {name=l128 sig_type=std_logic lab=naf}
+C {devices/parax_cap.sym} 900 900 0 0 {name=CWPaf gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 900 890 0 0 {name=l129 sig_type=std_logic lab=paf}
+T {Pair bc} 1400 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNbc L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l130 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l132 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {W 24: carries Iq + 2 FS at the gn the gga reaches, ss cold} 1440 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 150 0 0 {name=MPbc L=0.35 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 120 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 180 0 0 {name=l135 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1380 150 0 0 {name=l136 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1420 150 0 0 {name=l137 sig_type=std_logic lab=vdd}
+T {L 0.35 minimum for lvt PMOS, W for Iq + 2 FS} 1440 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=SNbc L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 0 {name=l138 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1720 30 0 0 {name=l139 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l140 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1720 0 0 0 {name=l141 sig_type=std_logic lab=vss}
+T {Ron x gate C well above crossover} 1740 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 150 0 0 {name=DNbc L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 120 0 0 {name=l142 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1720 180 0 0 {name=l143 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1680 150 0 0 {name=l144 sig_type=std_logic lab=cbb}
+C {devices/lab_pin.sym} 1720 150 0 0 {name=l145 sig_type=std_logic lab=vss}
+T {half-size dummy} 1740 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=SPbc L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 270 0 0 {name=l146 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1720 330 0 0 {name=l147 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1680 300 0 0 {name=l148 sig_type=std_logic lab=cbb}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 450 0 0 {name=DPbc L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 420 0 0 {name=l150 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1720 480 0 0 {name=l151 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1680 450 0 0 {name=l152 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1720 450 0 0 {name=l153 sig_type=std_logic lab=vdd}
+T {half-size dummy} 1740 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=CNbc L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 270 0 0 {name=l154 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l156 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1420 300 0 0 {name=l157 sig_type=std_logic lab=vdd}
+T {gate C sets crossover and kT/C} 1440 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 450 0 0 {name=CPbc L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 420 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 480 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 450 0 0 {name=l160 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1420 450 0 0 {name=l161 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=LNbc L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 0 {name=l162 sig_type=std_logic lab=lpnbc}
+C {devices/lab_pin.sym} 1420 630 0 0 {name=l163 sig_type=std_logic lab=lpnbc}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l164 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1420 600 0 0 {name=l165 sig_type=std_logic lab=vdd}
+T {low-power gate C, 1.8 x pair gate C} 1440 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=KNbc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 570 0 0 {name=l166 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 630 0 0 {name=l167 sig_type=std_logic lab=lpnbc}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l168 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 1720 600 0 0 {name=l169 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 750 0 0 {name=LPbc L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 720 0 0 {name=l170 sig_type=std_logic lab=lppbc}
+C {devices/lab_pin.sym} 1420 780 0 0 {name=l171 sig_type=std_logic lab=lppbc}
+C {devices/lab_pin.sym} 1380 750 0 0 {name=l172 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1420 750 0 0 {name=l173 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 750 0 0 {name=KPbc L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 720 0 0 {name=l174 sig_type=std_logic lab=lppbc}
+C {devices/lab_pin.sym} 1720 780 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 750 0 0 {name=l176 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1720 750 0 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/parax_cap.sym} 1550 900 0 0 {name=CWNbc gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 1550 890 0 0 {name=l178 sig_type=std_logic lab=nbc}
+C {devices/parax_cap.sym} 1600 900 0 0 {name=CWPbc gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 1600 890 0 0 {name=l179 sig_type=std_logic lab=pbc}
+T {Pair bf} 2100 -80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MNbf L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l180 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l182 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l183 sig_type=std_logic lab=vss}
+T {W 24: carries Iq + 2 FS at the gn the gga reaches, ss cold} 2140 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 150 0 0 {name=MPbf L=0.35 W=12 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 120 0 0 {name=l184 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 180 0 0 {name=l185 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2080 150 0 0 {name=l186 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2120 150 0 0 {name=l187 sig_type=std_logic lab=vdd}
+T {L 0.35 minimum for lvt PMOS, W for Iq + 2 FS} 2140 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=SNbf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l188 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l189 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l190 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l191 sig_type=std_logic lab=vss}
+T {Ron x gate C well above crossover} 2440 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=DNbf L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 120 0 0 {name=l192 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2420 180 0 0 {name=l193 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2380 150 0 0 {name=l194 sig_type=std_logic lab=fbb}
+C {devices/lab_pin.sym} 2420 150 0 0 {name=l195 sig_type=std_logic lab=vss}
+T {half-size dummy} 2440 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=SPbf L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 270 0 0 {name=l196 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 2420 330 0 0 {name=l197 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2380 300 0 0 {name=l198 sig_type=std_logic lab=fbb}
+C {devices/lab_pin.sym} 2420 300 0 0 {name=l199 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=DPbf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 420 0 0 {name=l200 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2420 480 0 0 {name=l201 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2380 450 0 0 {name=l202 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2420 450 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {half-size dummy} 2440 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=CNbf L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 270 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 330 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l206 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2120 300 0 0 {name=l207 sig_type=std_logic lab=vdd}
+T {gate C sets crossover and kT/C} 2140 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 450 0 0 {name=CPbf L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 420 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 480 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 450 0 0 {name=l210 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2120 450 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=LNbf L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l212 sig_type=std_logic lab=lpnbf}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l213 sig_type=std_logic lab=lpnbf}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l214 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l215 sig_type=std_logic lab=vdd}
+T {low-power gate C, 1.8 x pair gate C} 2140 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=KNbf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l216 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l217 sig_type=std_logic lab=lpnbf}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l218 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l219 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=LPbf L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 720 0 0 {name=l220 sig_type=std_logic lab=lppbf}
+C {devices/lab_pin.sym} 2120 780 0 0 {name=l221 sig_type=std_logic lab=lppbf}
+C {devices/lab_pin.sym} 2080 750 0 0 {name=l222 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2120 750 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=KPbf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 720 0 0 {name=l224 sig_type=std_logic lab=lppbf}
+C {devices/lab_pin.sym} 2420 780 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 750 0 0 {name=l226 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=RNbf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 870 0 0 {name=l228 sig_type=std_logic lab=vrn}
+C {devices/lab_pin.sym} 2420 930 0 0 {name=l229 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l230 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 2420 900 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {fine reset to the replica} 2440 890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1050 0 0 {name=RPbf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1020 0 0 {name=l232 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 2420 1080 0 0 {name=l233 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2380 1050 0 0 {name=l234 sig_type=std_logic lab=cbb}
+C {devices/lab_pin.sym} 2420 1050 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {devices/parax_cap.sym} 2250 900 0 0 {name=CWNbf gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 2250 890 0 0 {name=l236 sig_type=std_logic lab=nbf}
+C {devices/parax_cap.sym} 2300 900 0 0 {name=CWPbf gnd=vss value=2f m=1}
+C {devices/lab_pin.sym} 2300 890 0 0 {name=l237 sig_type=std_logic lab=pbf}
+T {Copy oa1} 0 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=QNCa1 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l238 sig_type=std_logic lab=oa1}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l240 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l241 sig_type=std_logic lab=vss}
+T {1:4 of the coarse pair} 40 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1650 0 0 {name=QPCa1 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1620 0 0 {name=l242 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1680 0 0 {name=l243 sig_type=std_logic lab=oa1}
+C {devices/lab_pin.sym} -20 1650 0 0 {name=l244 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 20 1650 0 0 {name=l245 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=QNFa1 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l246 sig_type=std_logic lab=oa1}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l247 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l248 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l249 sig_type=std_logic lab=vss}
+T {1:4 of the fine pair} 340 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1650 0 0 {name=QPFa1 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1620 0 0 {name=l250 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1680 0 0 {name=l251 sig_type=std_logic lab=oa1}
+C {devices/lab_pin.sym} 280 1650 0 0 {name=l252 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 320 1650 0 0 {name=l253 sig_type=std_logic lab=vdd}
+T {Copy oa2} 700 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1500 0 0 {name=QNCa2 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1470 0 0 {name=l254 sig_type=std_logic lab=oa2}
+C {devices/lab_pin.sym} 720 1530 0 0 {name=l255 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l256 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 720 1500 0 0 {name=l257 sig_type=std_logic lab=vss}
+T {1:4 of the coarse pair} 740 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1650 0 0 {name=QPCa2 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1620 0 0 {name=l258 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 1680 0 0 {name=l259 sig_type=std_logic lab=oa2}
+C {devices/lab_pin.sym} 680 1650 0 0 {name=l260 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 720 1650 0 0 {name=l261 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1500 0 0 {name=QNFa2 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1470 0 0 {name=l262 sig_type=std_logic lab=oa2}
+C {devices/lab_pin.sym} 1020 1530 0 0 {name=l263 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1500 0 0 {name=l264 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 1020 1500 0 0 {name=l265 sig_type=std_logic lab=vss}
+T {1:4 of the fine pair} 1040 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1650 0 0 {name=QPFa2 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1620 0 0 {name=l266 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 1680 0 0 {name=l267 sig_type=std_logic lab=oa2}
+C {devices/lab_pin.sym} 980 1650 0 0 {name=l268 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 1020 1650 0 0 {name=l269 sig_type=std_logic lab=vdd}
+T {Copy ob1} 1400 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1500 0 0 {name=QNCb1 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1470 0 0 {name=l270 sig_type=std_logic lab=ob1}
+C {devices/lab_pin.sym} 1420 1530 0 0 {name=l271 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l272 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1420 1500 0 0 {name=l273 sig_type=std_logic lab=vss}
+T {1:4 of the coarse pair} 1440 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1650 0 0 {name=QPCb1 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1620 0 0 {name=l274 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 1680 0 0 {name=l275 sig_type=std_logic lab=ob1}
+C {devices/lab_pin.sym} 1380 1650 0 0 {name=l276 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1420 1650 0 0 {name=l277 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1500 0 0 {name=QNFb1 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1470 0 0 {name=l278 sig_type=std_logic lab=ob1}
+C {devices/lab_pin.sym} 1720 1530 0 0 {name=l279 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 1500 0 0 {name=l280 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 1720 1500 0 0 {name=l281 sig_type=std_logic lab=vss}
+T {1:4 of the fine pair} 1740 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1650 0 0 {name=QPFb1 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1620 0 0 {name=l282 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 1680 0 0 {name=l283 sig_type=std_logic lab=ob1}
+C {devices/lab_pin.sym} 1680 1650 0 0 {name=l284 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 1720 1650 0 0 {name=l285 sig_type=std_logic lab=vdd}
+T {Copy ob2} 2100 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1500 0 0 {name=QNCb2 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1470 0 0 {name=l286 sig_type=std_logic lab=ob2}
+C {devices/lab_pin.sym} 2120 1530 0 0 {name=l287 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l288 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 2120 1500 0 0 {name=l289 sig_type=std_logic lab=vss}
+T {1:4 of the coarse pair} 2140 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 1650 0 0 {name=QPCb2 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1620 0 0 {name=l290 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 1680 0 0 {name=l291 sig_type=std_logic lab=ob2}
+C {devices/lab_pin.sym} 2080 1650 0 0 {name=l292 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 2120 1650 0 0 {name=l293 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1500 0 0 {name=QNFb2 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1470 0 0 {name=l294 sig_type=std_logic lab=ob2}
+C {devices/lab_pin.sym} 2420 1530 0 0 {name=l295 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l296 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2420 1500 0 0 {name=l297 sig_type=std_logic lab=vss}
+T {1:4 of the fine pair} 2440 1490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1650 0 0 {name=QPFb2 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1620 0 0 {name=l298 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 1680 0 0 {name=l299 sig_type=std_logic lab=ob2}
+C {devices/lab_pin.sym} 2380 1650 0 0 {name=l300 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2420 1650 0 0 {name=l301 sig_type=std_logic lab=vdd}
