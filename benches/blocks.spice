@@ -63,10 +63,11 @@ iref_l  0  iref_l  10u
 rref_l  iref_l  0  10meg
 
 * ---------------------------------------------------------------------------
-* Steering select: A half until 1.5 us, then B half
+* Steering select: B half until 0.18 us (idle supply), A half until 1.5 us,
+* then B half
 * ---------------------------------------------------------------------------
-vsel    sels   0  pwl(0 {vdd} 1.5u {vdd} {1.5u + edge_fr} 0)
-vselb   selbs  0  pwl(0 0 1.5u 0 {1.5u + edge_fr} {vdd})
+vsel    sels   0  pwl(0 0 0.18u 0 {0.18u + edge_fr} {vdd} 1.5u {vdd} {1.5u + edge_fr} 0)
+vselb   selbs  0  pwl(0 {vdd} 0.18u {vdd} {0.18u + edge_fr} 0 1.5u 0 {1.5u + edge_fr} {vdd})
 rsel    sels   sel   100
 rselb   selbs  selb  100
 
@@ -221,18 +222,19 @@ meas tran ibl_fr       avg v.xl1_f.vmeter#branch from=0.3u to=0.5u
 meas tran ibg_lp       avg v.xg1_l.vmeter#branch from=0.3u to=0.5u
 meas tran ibl_lp       avg v.xl1_l.vmeter#branch from=0.3u to=0.5u
 
-* supply current of each block, average over the first 0.5 us
-* The dump follower and the comparator input are fed from their own blocks'
-* supplies, so these include the DAC current sunk from the dump and the
-* current drawn from the comparator input.
-meas tran idd_bias_fr  avg vbias_f#branch from=0.1u to=0.5u
-meas tran idd_in_fr    avg vin_f#branch   from=0.1u to=0.5u
-meas tran idd_dac_fr   avg vdac_f#branch  from=0.1u to=0.5u
-meas tran idd_cmp_fr   avg vcmp_f#branch  from=0.1u to=0.5u
-meas tran idd_bias_lp  avg vbias_l#branch from=0.1u to=0.5u
-meas tran idd_in_lp    avg vin_l#branch   from=0.1u to=0.5u
-meas tran idd_dac_lp   avg vdac_l#branch  from=0.1u to=0.5u
-meas tran idd_cmp_lp   avg vcmp_l#branch  from=0.1u to=0.5u
+* supply current of each block at zero signal
+* The dump node and the comparator input draw what they absorb from their own
+* blocks' supplies, so each block is read where no signal flows through it:
+* the input stage in the B half before 0.18 us (iin at zero, both DAC halves
+* on the dump), the comparator over one clock at 0.2 uA, strobe included.
+meas tran idd_bias_fr  avg vbias_f#branch from=0.1u    to=0.5u
+meas tran idd_in_fr    avg vin_f#branch   from=0.08u   to=0.18u
+meas tran idd_dac_fr   avg vdac_f#branch  from=0.1u    to=0.5u
+meas tran idd_cmp_fr   avg vcmp_f#branch  from=0.4575u to=0.52u
+meas tran idd_bias_lp  avg vbias_l#branch from=0.1u    to=0.5u
+meas tran idd_in_lp    avg vin_l#branch   from=0.08u   to=0.18u
+meas tran idd_dac_lp   avg vdac_l#branch  from=0.1u    to=0.5u
+meas tran idd_cmp_lp   avg vcmp_l#branch  from=1.52u   to=1.77u
 
 * input stage into x1: zero, +FS, -FS in the A half, then +FS in the B half
 meas tran x1_zero_fr   avg vx1_f#branch   from=0.3u  to=0.5u

@@ -131,12 +131,12 @@ C {devices/lab_pin.sym} 1080 1370 0 1 {name=l69 sig_type=std_logic lab=s_g2}
 C {devices/lab_pin.sym} 1040 1340 0 0 {name=l70 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1080 1340 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {cascode} 980 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1340 0 0 {name=M14 L=4 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1340 0 0 {name=M14 L=8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1310 0 1 {name=l72 sig_type=std_logic lab=s_i}
 C {devices/lab_pin.sym} 1400 1370 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1360 1340 0 0 {name=l74 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 1400 1340 0 1 {name=l75 sig_type=std_logic lab=vss}
-T {2 units} 1300 1390 0 0 0.2 0.2 {}
+T {half unit, sets idle currents only} 1300 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1340 0 0 {name=M15 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1310 0 1 {name=l76 sig_type=std_logic lab=ibi}
 C {devices/lab_pin.sym} 1720 1370 0 1 {name=l77 sig_type=std_logic lab=s_i}
@@ -167,12 +167,12 @@ C {devices/lab_pin.sym} 1080 1630 0 1 {name=l93 sig_type=std_logic lab=s_l2}
 C {devices/lab_pin.sym} 1040 1600 0 0 {name=l94 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1080 1600 0 1 {name=l95 sig_type=std_logic lab=vss}
 T {cascode} 980 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1600 0 0 {name=M20 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1600 0 0 {name=M20 L=8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1570 0 1 {name=l96 sig_type=std_logic lab=s_d}
 C {devices/lab_pin.sym} 1400 1630 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1360 1600 0 0 {name=l98 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 1400 1600 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {1 unit} 1300 1650 0 0 0.2 0.2 {}
+T {half unit} 1300 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1600 0 0 {name=M21 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1570 0 1 {name=l100 sig_type=std_logic lab=ibd}
 C {devices/lab_pin.sym} 1720 1630 0 1 {name=l101 sig_type=std_logic lab=s_d}
@@ -377,13 +377,13 @@ C {devices/lab_pin.sym} 760 3710 0 1 {name=l228 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 720 3680 0 0 {name=l229 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 760 3680 0 1 {name=l230 sig_type=std_logic lab=vdd}
 T {cascode, wide for low Vsg} 660 3730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 3680 0 0 {name=M61 L=4 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 3680 0 0 {name=M61 L=6 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 3650 0 1 {name=l231 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 3710 0 1 {name=l232 sig_type=std_logic lab=rp}
 C {devices/lab_pin.sym} 1040 3680 0 0 {name=l233 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1080 3680 0 1 {name=l234 sig_type=std_logic lab=vdd}
 T {P unit, same as the DAC source} 980 3730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 3680 0 0 {name=M62 L=4 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 3680 0 0 {name=M62 L=6 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 3650 0 1 {name=l235 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1400 3710 0 1 {name=l236 sig_type=std_logic lab=rn}
 C {devices/lab_pin.sym} 1360 3680 0 0 {name=l237 sig_type=std_logic lab=vbp}
@@ -406,7 +406,7 @@ C {devices/lab_pin.sym} 440 3970 0 1 {name=l247 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 400 3940 0 0 {name=l248 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 440 3940 0 1 {name=l249 sig_type=std_logic lab=vss}
 T {cascode} 340 3990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 3940 0 0 {name=M65 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 3940 0 0 {name=M65 L=6 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 3910 0 1 {name=l250 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 760 3970 0 1 {name=l251 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 3940 0 0 {name=l252 sig_type=std_logic lab=vbn}

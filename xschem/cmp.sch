@@ -20,42 +20,42 @@ C {devices/lab_pin.sym} 120 330 0 1 {name=l2 sig_type=std_logic lab=ibc}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l3 sig_type=std_logic lab=ibc}
 C {devices/lab_pin.sym} 120 300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {ibc, 5 uA} 20 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 300 0 0 {name=M2 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 300 0 0 {name=M2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 270 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 330 0 1 {name=l6 sig_type=std_logic lab=vgc}
 C {devices/lab_pin.sym} 400 300 0 0 {name=l7 sig_type=std_logic lab=ibc}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {replica, 2.5 uA} 340 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 300 0 0 {name=M3 L=0.35 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica, 1.25 uA} 340 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 300 0 0 {name=M3 L=0.35 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 270 0 1 {name=l9 sig_type=std_logic lab=vgc}
 C {devices/lab_pin.sym} 760 330 0 1 {name=l10 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l11 sig_type=std_logic lab=vgc}
 C {devices/lab_pin.sym} 760 300 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {replica of M5} 660 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 300 0 0 {name=M4 L=0.35 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {replica of M5, an eighth} 660 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 300 0 0 {name=M4 L=0.35 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 270 0 1 {name=l13 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 1080 330 0 1 {name=l14 sig_type=std_logic lab=cpr}
 C {devices/lab_pin.sym} 1040 300 0 0 {name=l15 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 1080 300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {replica of M6, quarter size} 980 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 300 0 0 {name=M18 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica of M6, an eighth} 980 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 300 0 0 {name=M18 L=1 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 270 0 1 {name=l17 sig_type=std_logic lab=cpr}
 C {devices/lab_pin.sym} 1400 330 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1360 300 0 0 {name=l19 sig_type=std_logic lab=cpr}
 C {devices/lab_pin.sym} 1400 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {quarter of M9, cpr sits where cp idles} 1300 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 300 0 0 {name=M19 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {eighth of M9, cpr sits where cp idles} 1300 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 300 0 0 {name=M19 L=1 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 1 {name=l21 sig_type=std_logic lab=cnr}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l23 sig_type=std_logic lab=cpr}
 C {devices/lab_pin.sym} 1720 300 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {copies the idle Ip into cnr} 1620 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 560 0 0 {name=M20 L=0.5 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copies the replica current into cnr} 1620 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 560 0 0 {name=M20 L=0.5 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 530 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 590 0 1 {name=l26 sig_type=std_logic lab=cnr}
 C {devices/lab_pin.sym} 80 560 0 0 {name=l27 sig_type=std_logic lab=cnr}
 C {devices/lab_pin.sym} 120 560 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {quarter of M7, cnr sits where cn idles} 20 610 0 0 0.2 0.2 {}
+T {eighth of M7, cnr sits where cn idles} 20 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 560 0 0 {name=M30 L=5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 530 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 590 0 1 {name=l30 sig_type=std_logic lab=vss}
@@ -133,25 +133,25 @@ C {devices/lab_pin.sym} 400 1340 0 0 {name=l76 sig_type=std_logic lab=cpr}
 C {devices/lab_pin.sym} 440 1340 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {idle copy of M10 on b} 340 1390 0 0 0.2 0.2 {}
 T {Regenerative latch, reset while strobe is low} 60 1480 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1600 0 0 {name=M11 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1600 0 0 {name=M11 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1570 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 1630 0 1 {name=l79 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 80 1600 0 0 {name=l80 sig_type=std_logic lab=ibc}
 C {devices/lab_pin.sym} 120 1600 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {load, 5 uA, sets the slew after regeneration} 20 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1600 0 0 {name=M12 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {load, 2.5 uA, sets the slew after regeneration} 20 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1600 0 0 {name=M12 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1570 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 1630 0 1 {name=l83 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 400 1600 0 0 {name=l84 sig_type=std_logic lab=ibc}
 C {devices/lab_pin.sym} 440 1600 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {load, 5 uA} 340 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1600 0 0 {name=M13 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {load, 2.5 uA} 340 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 1600 0 0 {name=M13 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 1570 0 1 {name=l86 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 760 1630 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1600 0 0 {name=l88 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 760 1600 0 1 {name=l89 sig_type=std_logic lab=vss}
-T {cross pair, 2 um2 each} 660 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1600 0 0 {name=M14 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {cross pair, half width at half current} 660 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1600 0 0 {name=M14 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1570 0 1 {name=l90 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1080 1630 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 1600 0 0 {name=l92 sig_type=std_logic lab=a}

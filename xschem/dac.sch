@@ -34,25 +34,25 @@ C {sky130_stdcells/inv_1.sym} 1060 300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPW
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l9 sig_type=std_logic lab=n_dump}
 C {devices/lab_pin.sym} 1100 300 0 1 {name=l10 sig_type=std_logic lab=n_out}
 T {P source, IFS} 60 440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 560 0 0 {name=M1 L=4 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 560 0 0 {name=M1 L=6 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 530 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 590 0 1 {name=l12 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 80 560 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 120 560 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {unit, 48 um2, separate for matching} 20 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 560 0 0 {name=M2 L=4 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {unit, 108 um2, separate for matching} 20 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 560 0 0 {name=M2 L=6 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 530 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 590 0 1 {name=l16 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 400 560 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 440 560 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {unit} 340 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 560 0 0 {name=M3 L=4 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 560 0 0 {name=M3 L=6 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 530 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 590 0 1 {name=l20 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 720 560 0 0 {name=l21 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 760 560 0 1 {name=l22 sig_type=std_logic lab=vdd}
 T {unit} 660 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 560 0 0 {name=M4 L=4 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 560 0 0 {name=M4 L=6 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 530 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 590 0 1 {name=l24 sig_type=std_logic lab=ps}
 C {devices/lab_pin.sym} 1040 560 0 0 {name=l25 sig_type=std_logic lab=vbp}
@@ -77,25 +77,25 @@ C {devices/lab_pin.sym} 80 820 0 0 {name=l37 sig_type=std_logic lab=p_out}
 C {devices/lab_pin.sym} 120 820 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {to dump} 20 870 0 0 0.2 0.2 {}
 T {N sink, IFS} 60 960 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1080 0 0 {name=M10 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1080 0 0 {name=M10 L=6 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1050 0 1 {name=l39 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 120 1110 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 1080 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 120 1080 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {unit, 20 um2, separate for matching} 20 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1080 0 0 {name=M11 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {unit, 45 um2, separate for matching} 20 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1080 0 0 {name=M11 L=6 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1050 0 1 {name=l43 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 440 1110 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 1080 0 0 {name=l45 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 440 1080 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {unit} 340 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 1080 0 0 {name=M12 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 1080 0 0 {name=M12 L=6 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 760 1050 0 1 {name=l47 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 760 1110 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1080 0 0 {name=l49 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 760 1080 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {unit} 660 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 1080 0 0 {name=M13 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 1080 0 0 {name=M13 L=6 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1050 0 1 {name=l51 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 1080 1110 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 1080 0 0 {name=l53 sig_type=std_logic lab=vbn}
