@@ -12,7 +12,7 @@ bundledelta integ1 gain and settling, full rate
 .param edge   = 0.375n
 .param ramp   = 200n
 .param start  = {46 * half}
-.param clocks = 11
+.param clocks = 12
 .param tstop  = {start + clocks * period}
 .csparam start  = {start}
 .csparam period = {period}
@@ -42,34 +42,34 @@ rphh    phh    ph_h  100
 * Input, DAC bit and reference
 * ---------------------------------------------------------------------------
 * Until start the comparator closes a first-order loop around integ1, which
-* brings y1 from its power-up value (up to 13 FS seen at tt) to a cycle
+* brings y1 from its power-up value (near 3 FS at tt) to a cycle
 * between s and s - 40 uA, with s within 40 uA of zero, at about 40 uA a
-* clock. From start the bench sets one value of iin and bit for each clock,
-* changed 1 ns after the rise of ph_c. In an A half the coarse pair absorbs
-* the change and in a B half it goes to the dump, so no step lands on x1
-* while nothing samples, and the n-th A half from start takes the n-th values
-* whichever half clkgen powers up in. A halves 0-1 hold +20 uA and 2-3
-* -20 uA with the same bits (gain). Halves 4-7 step y1 by 40 uA each way
-* between s and s + 40 uA (up to 2 FS stored before a step), 8 moves it to
-* s - 20 uA and 9 steps it up from there (settling).
+* clock. From start the bench sets iin and the DAC bit of each A half. iin
+* changes 1 ns after the rise of ph_c, so in an A half the coarse pair
+* absorbs the change and in a B half it goes to the dump; the n-th A half
+* from start takes the n-th value whichever half clkgen powers up in. A
+* halves 0-1 hold +20 uA and 2-3 -20 uA with the same bits (gain). From A half
+* 5 iin stays at zero, and every A half then receives the DAC current of
+* 40 uA as a step at its start, steered in from the dump (settling). The bit
+* is retimed by the rise of selb, at the start of the B half, while the DAC
+* is on the dump. Bits from A half 4 are 0 0 1 1 1 0 0, so y1 steps to
+* s + 80 uA (up to 2 FS) and back down in 40 uA steps.
 vcm     cm     0     0.9
 iin     cm     iin   pwl(0 0 1438.200n 0 1438.500n 20u
-+ 1563.200n 20u 1563.500n -20u 1688.200n -20u 1688.500n 0
-+ 1938.200n 0 1938.500n 20u 2000.700n 20u 2001.000n 0)
++ 1563.200n 20u 1563.500n -20u 1688.200n -20u 1688.500n 0)
 rsrc    iin    cm    1meg
 csrc    iin    cm    1p
-vbit    pbit   0     pwl(0 {vdd} 1500.625n {vdd} 1501.000n 0
-+ 1563.125n 0 1563.500n {vdd} 1625.625n {vdd} 1626.000n 0
-+ 1750.625n 0 1751.000n {vdd} 1813.125n {vdd} 1813.500n 0
-+ 1875.625n 0 1876.000n {vdd} 2000.625n {vdd} 2001.000n 0)
-vbitb   pbitb  0     pwl(0 0 1500.625n 0 1501.000n {vdd}
-+ 1563.125n {vdd} 1563.500n 0 1625.625n 0 1626.000n {vdd}
-+ 1750.625n {vdd} 1751.000n 0 1813.125n 0 1813.500n {vdd}
-+ 1875.625n {vdd} 1876.000n 0 2000.625n 0 2001.000n {vdd})
+vbit    pbit   0     pwl(0 {vdd} 1458.375n {vdd}
++ 1458.750n {0} 1520.875n {0}
++ 1521.250n {vdd} 1583.375n {vdd}
++ 1583.750n {0} 1770.875n {0}
++ 1771.250n {vdd} 1958.375n {vdd}
++ 1958.750n {0})
+xret    selb   pbit   0 0 vdd vdd rbit rbitb sky130_fd_sc_hd__dfxbp_1
 vbench  pbench 0     pwl(0 0 {start + 0.625n} 0 {start + 1n} {vdd})
 rbench  pbench bench 100
-xmux    cbit   pbit  bench  0 0 vdd vdd mbit  sky130_fd_sc_hd__mux2_1
-xmuxb   cbitb  pbitb bench  0 0 vdd vdd mbitb sky130_fd_sc_hd__mux2_1
+xmux    cbit   rbit   bench  0 0 vdd vdd mbit  sky130_fd_sc_hd__mux2_1
+xmuxb   cbitb  rbitb  bench  0 0 vdd vdd mbitb sky130_fd_sc_hd__mux2_1
 rbit    mbit   bit   100
 rbitb   mbitb  bitb  100
 iref    0      iref  10u
@@ -114,6 +114,8 @@ cw_cmpin   cmpin   0  10f
 cw_cmp1    cmp1    0  10f
 cw_cbit    cbit    0  10f
 cw_cbitb   cbitb   0  10f
+cw_rbit    rbit    0  5f
+cw_rbitb   rbitb   0  5f
 cw_dump    dump    0  20f
 cw_bit     bit     0  10f
 cw_bitb    bitb    0  10f
@@ -132,6 +134,8 @@ cw_parkb   parkb   0  15f
 cw_lp      lp      0  15f
 cw_lpb     lpb     0  15f
 cw_vbcg    vbcg    0  20f
+
+.option klu
 
 .control
 set num_threads=1
@@ -157,7 +161,11 @@ echo "clocks $&clocks"  >> integ_setup.txt
 echo "vdd $&level"      >> integ_setup.txt
 echo "gain 0 2 4"       >> integ_setup.txt
 echo "iin 20e-6"        >> integ_setup.txt
-echo "steps 4 5 6 7 9"  >> integ_setup.txt
+* Settled reference of a step: the stored A current at 2, 1 and 0 ns before
+* the fine gate falls is extrapolated as a geometric approach, and the held
+* value is compared with that limit. Samples that do not contract have no
+* limit, so their movement over the 2 ns is taken instead.
+echo "steps 5 6 7 8 9 10" >> integ_setup.txt
 echo "stepsize 40e-6"   >> integ_setup.txt
 .endc
 .end

@@ -61,9 +61,9 @@ vcopy   copy   0     0.9
 xbias   iref mode range vbcg ibg1 ibg2 ibl1 ibl2 ibi ibd ibc vbp vbpc vbn vbnc vdd 0 bias
 xin     iin x ob x2 oa2 m2 mon1 mon2 dump sel selb test vbcg ibi ibd vdd 0 input_stage
 xdac    x dump bit bitb sel selb range vbp vbpc vbn vbnc vdd 0 dac
-xcore   xc gn gp vrn vrp ca cab fa fab cb cbb fb fbb copy oa2 ob copy lp lpb vdd 0
+xcore   xc gn gp vrn ibl1 ca cab fa fab cb cbb fb fbb copy oa2 ob copy lp lpb vdd 0
 +       si_core
-xgga    x gn gp vrn vrp park parkb vbcg ibg1 ibl1 vdd 0 gga
+xgga    x gn gp vrn ibl1 park parkb vbcg ibg1 vdd 0 gga
 vx2     x2     0     0.9
 vm2     m2     0     0.9
 
@@ -78,7 +78,7 @@ cw_x    x      0     15f
 cw_gn   gn     0     6f
 cw_gp   gp     0     6f
 cw_vrn  vrn    0     8f
-cw_vrp  vrp    0     8f
+cw_vrp  ibl1   0     8f
 cw_ob   ob     0     10f
 cw_oa2  oa2    0     8f
 cw_dump dump   0     20f
@@ -89,12 +89,12 @@ cw_dump dump   0     20f
 * The held gates and gp have no DC path while A coarse samples. These 1 Gohm
 * anchors give the operating point the charge a parking phase would leave
 * (B and gp on the replica levels) and are open circuits above 1 kHz.
-egp     gpset  0     vol='v(gn) + v(vrp) - v(vrn)'
+egp     gpset  0     vol='v(gn) + v(ibl1) - v(vrn)'
 rgp     gpset  gp    1g
 rnbc    xcore.nbc vrn 1g
-rpbc    xcore.pbc vrp 1g
+rpbc    xcore.pbc ibl1 1g
 rnbf    xcore.nbf vrn 1g
-rpbf    xcore.pbf vrp 1g
+rpbf    xcore.pbf ibl1 1g
 
 .control
 set num_threads=1

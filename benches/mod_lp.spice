@@ -17,6 +17,7 @@ bundledelta low power, +-5 uA DC from a supply ramp
 .param clocks  = {2 * (settle + measure)}
 .param flip    = {ramp + (settle + measure) * period + 1n}
 .param tstop   = {ramp + (clocks + 1) * period - 1n}
+.param testpin = 1
 .param iamp    = 5u
 .csparam ramp    = {ramp}
 .csparam period  = {period}
@@ -31,7 +32,8 @@ vsup    vdd    0     pwl(0 0 {ramp} {vdd})
 vdec    vddd   0     pwl(0 0 {ramp} {vdd})
 rmode   mode   vdd   1k
 rrange  range  vdd   1k
-rtest   test   vdd   1k
+vtest   tsrc   0     pwl(0 0 {ramp} {testpin * vdd})
+rtest   tsrc   test  1k
 
 * ---------------------------------------------------------------------------
 * Clocks, 1.2 ns edges at 10 to 90 %
@@ -62,6 +64,10 @@ rmon2   m2s    mon2  100
 * ---------------------------------------------------------------------------
 xdut    iin iref ph_c ph_f ph_h mode range test bit bitclk mon1 mon2 vdd 0 bundledelta
 xdec    bitclk bit 0 0 vddd vddd decq sky130_fd_sc_hd__dfxtp_1
+
+* Densities and states need no tighter tolerance than the default; the
+* integrator benches keep 1e-4. KLU is the faster solver for this size.
+.option reltol=1e-3 klu
 
 .control
 set num_threads=1

@@ -122,6 +122,10 @@ cw_lp      lp      0  15f
 cw_lpb     lpb     0  15f
 cw_vbcg    vbcg    0  20f
 
+* Densities and states need no tighter tolerance than the default; the
+* integrator benches keep 1e-4. KLU is the faster solver for this size.
+.option reltol=1e-3 klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -132,18 +132,22 @@ proc integ::gain {before middle after clocks iin} {
     return [expr {($rise - $drop) / (2.0 * $clocks * $iin)}]
 }
 
-# Error left in three samples of a settling value taken at equal spacing,
-# assuming a geometric approach (Aitken). A sequence that does not contract
-# is counted as unsettled by the whole of step.
-proc integ::residual {first second third step} {
+# Error left in three samples of a settling value taken at equal spacing.
+# A contracting sequence is extrapolated to its limit (Aitken) and the
+# distance of the last sample from that limit is returned. A sequence that
+# shrinks by less than a tenth a spacing holds a tail too slow to be
+# extrapolated from inside the window, and one that does not contract has no
+# limit, so both return their movement over the two spacings, which is a
+# lower bound of the error.
+proc integ::residual {first second third} {
     set d1 [expr {double($second) - $first}]
     set d2 [expr {double($third) - $second}]
     if {$d1 == 0.0} {
         return [expr {abs($d2)}]
     }
     set ratio [expr {$d2 / $d1}]
-    if {abs($ratio) >= 1.0} {
-        return [expr {abs($step)}]
+    if {abs($ratio) >= 0.9} {
+        return [expr {abs($d1) + abs($d2)}]
     }
     return [expr {abs($d2 * $ratio / (1.0 - $ratio))}]
 }
@@ -154,13 +158,17 @@ proc integ::held {times values fine t0 half level window} {
     return [wave::mean $times $values [expr {$t_end - $window}] $t_end]
 }
 
-proc integ::settle {times values fine t0 half level spacing step} {
-    set t_end [fall $times $fine $t0 [expr {$t0 + $half}] [expr {0.9 * $level}]]
+# Residual of the stored value at three samples spaced apart, the last one
+# guard before the fine gate falls through 90 %. The guard keeps the samples
+# ahead of the edges of the gate switches and of parking, whose injection
+# would otherwise be read as settling.
+proc integ::settle {times values fine t0 half level spacing guard} {
+    set t_end [expr {[fall $times $fine $t0 [expr {$t0 + $half}] [expr {0.9 * $level}]] - $guard}]
     set samples {}
     foreach k {2 1 0} {
         lappend samples [wave::at $times $values [expr {$t_end - $k * $spacing}]]
     }
-    return [residual {*}$samples $step]
+    return [residual {*}$samples]
 }
 
 proc integ::main {setup_path wave_path} {
@@ -202,12 +210,13 @@ proc integ::main {setup_path wave_path} {
             error "integ: A half $index is past the record"
         }
         set t0 [lindex $a_starts $index]
-        set left [settle $times $ia $fa $t0 $half $level 1e-9 $step]
+        set left [settle $times $ia $fa $t0 $half $level 1e-9 0.5e-9]
         set worst [expr {max($worst, $left)}]
         set before [held $times $ia $fa [lindex $a_starts [expr {$index - 1}]] $half $level 2e-9]
         set after  [held $times $ia $fa $t0 $half $level 2e-9]
         puts [format "step_%d_from_ua = %.2f" $index [expr {$before * 1e6}]]
         puts [format "step_%d_to_ua = %.2f" $index [expr {$after * 1e6}]]
+        puts [format "step_%d_left_ua = %.4f" $index [expr {$left * 1e6}]]
     }
 
     set fine_end [fine_end $times $phc $fa $fb $sel $start $half $level]

@@ -30,15 +30,23 @@ test gain-empty {a run without input fails} -body {
 } -returnCodes error -match glob -result {*needs clocks and iin*}
 
 test residual-geometric {halving steps leave the last step} -body {
-    near [integ::residual 1.0 0.5 0.25 1.0] 0.25 1e-12
+    near [integ::residual 1.0 0.5 0.25] 0.25 1e-12
 } -result 1
 
 test residual-ringing {alternating steps of ratio -1/2} -body {
-    near [integ::residual 1.0 -0.5 0.25 1.0] [expr {0.75 * 0.5 / 1.5}] 1e-12
+    near [integ::residual 1.0 -0.5 0.25] [expr {0.75 * 0.5 / 1.5}] 1e-12
 } -result 1
 
-test residual-growing {a sequence that grows counts as the whole step} -body {
-    near [integ::residual 0.0 1.0 3.0 40e-6] 40e-6 1e-15
+test residual-growing {a sequence that grows counts its movement} -body {
+    near [integ::residual 0.0 1.0 3.0] 3.0 1e-12
+} -result 1
+
+test residual-slow-tail {a tail that shrinks by 5 % a spacing counts its movement} -body {
+    near [integ::residual 0.0 1.0 1.95] 1.95 1e-12
+} -result 1
+
+test residual-drifting {a steady ramp counts its movement, not a flag} -body {
+    near [integ::residual 5e-6 4e-6 3e-6] 2e-6 1e-15
 } -result 1
 
 # ---------------------------------------------------------------------------
@@ -69,21 +77,22 @@ test fine-end-worst {the later B-half fall is the worst, not a rise} -body {
 } -result 1
 
 # ---------------------------------------------------------------------------
-# Whole post on the synthetic records: exp(-t / 1 ns) from 4.5 ns to the
-# 90 % fall at 8.02 ns leaves 2.960 % of 40 uA; the other step (0.5 ns) is
-# far smaller, first in one order and then in the other
+# Whole post on the synthetic records: exp(-t / 1 ns) from 4.5 ns, read
+# 0.5 ns ahead of the 90 % fall at 8.02 ns, leaves exp(-3.02) = 4.880 % of
+# 40 uA; the other step (0.5 ns) is far smaller, first in one order and then
+# in the other
 # ---------------------------------------------------------------------------
 test main-figures {known gain, settling and fine end} -body {
     integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave.txt]
-} -match glob -output {*gain_error_pct = 2.0000*settle_error_pct = 2.9599*fine_end_ns = 8.200*}
+} -match glob -output {*gain_error_pct = 2.0000*settle_error_pct = 4.8801*fine_end_ns = 8.200*}
 
 test main-swapped {the worst step is found in the other order} -body {
     integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave_swapped.txt]
-} -match glob -output {*settle_error_pct = 2.9599*}
+} -match glob -output {*settle_error_pct = 4.8801*}
 
 test main-odd {same figures when the A halves are odd} -body {
     integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave_odd.txt]
-} -match glob -output {*gain_error_pct = 2.0000*settle_error_pct = 2.9599*fine_end_ns = 8.200*}
+} -match glob -output {*gain_error_pct = 2.0000*settle_error_pct = 4.8801*fine_end_ns = 8.200*}
 
 test main-missing {a missing waveform fails} -body {
     integ::main [file join $cases integ_setup.txt] [file join $cases integ_none.txt]

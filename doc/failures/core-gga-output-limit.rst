@@ -31,8 +31,9 @@ and did not cut off within a sampling sub-phase. Downwards gn is bounded by
 vss, which leaves the P memory near 3 FS at tt through the level shift.
 
 With the limit, at tt, the pair stops near 3 FS in full rate and 2.8 FS in
-low power (sampled over 12 ns in the loop testbench with parking), and the
-phase margin is unchanged (65.8 deg full rate, 82.7 deg low power).
+low power (sampled over 12 ns in the loop testbench with parking). The
+phase margin did not move (60.5 and 60.7 deg in full rate, before and after,
+with the same input stage).
 
 Run
 ---
