@@ -48,3 +48,21 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Records outside CI, results in doc/records.rst
+# ---------------------------------------------------------------------------
+.PHONY: record-finepair record-testpin record-cpu
+
+record-finepair: netlist
+	@mkdir -p build/record
+	signoff sim $(CONFIG) record_finepair --corner tt --out build/record/finepair | tee build/record/finepair.log
+
+record-testpin: netlist
+	@mkdir -p build/record
+	signoff sim $(CONFIG) mod_fr --corner tt --at testpin=0 --out build/record/testpin | tee build/record/testpin.log
+	signoff sim $(CONFIG) mod_fr --corner tt --out build/record/testpin1 | tee build/record/testpin1.log
+
+record-cpu: netlist
+	@mkdir -p build/record
+	signoff sim $(CONFIG) mod_fr mod_lp --corner tt --out build/record/cpu | tee build/record/cpu.log

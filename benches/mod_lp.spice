@@ -75,7 +75,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save bitclk bit ph_f vdd vsup#branch vmon1#branch vmon2#branch xdut.x1 xdut.x2
-tran 4n $&tstop 0 4n
+* A 4 ns step let the retiming flip-flop of clkgen miss edges of ph_c in the
+* simulation (3 bitclk edges in 8 us at ss_cold, against 30 with 1 ns).
+tran 1n $&tstop 0 1n
 rusage all > mod_usage.txt
 
 let phf   = v(ph_f)
