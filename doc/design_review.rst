@@ -27,8 +27,8 @@ that covers it. A cover marked *pending* belongs to a part that is not built yet
      - Serious
      - The fine gates are switched to the replica voltages vrn and vrp in every coarse sub-phase, so the fine
        pair restarts from zero net current.
-     - ``make record-finepair`` (2000 clocks of integ with mismatch, fine-pair current read), result in
-       section 2.
+     - ``make record-finepair`` (2000 clocks of integ with mismatch, fine-pair current read), results in
+       the records (records.rst).
    * - R2
      - Steering and strobe in ph_h: a 60 uA step lands on x1 while no pair samples, the gga output rails and a
        late strobe misses the next ph_c.
@@ -71,14 +71,16 @@ that covers it. A cover marked *pending* belongs to a part that is not built yet
      - A floating monitor output swings rail to rail and kicks A1's gates by about 20 mV.
      - Serious
      - A test pin: with test = 0 the monitor copies end on the dump node.
-     - ``make record-testpin`` (mod_fr with test = 0 against test = 1), result in section 2.
+     - ``make record-testpin`` (mod_fr with test = 0 against test = 1), results in the records (records.rst).
    * - R9
      - No CPU budget: 25 transistor modulator runs and a 32-clock offset bench take 120 to 370 CPU minutes on
        two cores.
      - Serious
-     - One transistor modulator run per corner and mode, which also gives start-up; the offset bench runs 12
-       clocks; the circuit fault aims at integ.
-     - mod_fr prints cpu_s and points_per_clock; ``make record-cpu`` and section 2.
+     - One transistor modulator run per corner and mode, which also gives start-up; the offset bench reads 12
+       clocks after a 200 ns ramp and 6 clocks of start. The circuit fault aims at density_fr_tt, which runs
+       at tt only. The one integ row that passes at every corner (settle_time) was tried with the A fine
+       gate on ph_h, which stopped the integ post script at tt instead of failing the row.
+     - mod_fr and mod_lp print cpu_s and points_per_clock; ``make record-cpu``, results in the records (records.rst).
    * - R10
      - An all-ones decimator window gives +2^18, which a 19-bit word wraps.
      - Minor

@@ -37,11 +37,14 @@ run in either mode.
 Fix
 ---
 
-None in the decks, which keep the specification's clock counts and edges.
-The bench entries need a longer limit (``minutes = 90`` on ``mod_fr`` and
-``mod_lp``), or the tolerance must be reviewed. With ten such runs the
-transistor modulator alone takes about 10 CPU hours, far beyond the CI aim of
-30 minutes on 8 cores.
+The decks keep the specification's clock counts and edges. The modulator and
+offset decks set ``reltol=1e-3`` and the KLU solver in their own ``.option``
+line, while the integrator benches keep 1e-4. On a 1.2 us cut of the offset
+deck this took 186 s of CPU to 74 s (11 753 to 5 485 points); Gear
+integration took 97 s and was not kept. A whole ``mod_fr`` run now takes
+about 17 minutes of CPU (about 250 points a clock) and ``mod_lp`` about 28
+(about 370 points a clock with its 1 ns step), which is still too long for the
+CI aim, as the records say.
 
 Run
 ---

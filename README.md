@@ -24,7 +24,38 @@ v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists with junction areas and estimated wire loads, simulated
+in ngspice; none comes from an extracted layout or from the model, which are not built yet. The full-rate,
+offset, integ and loop figures are from `signoff run signoff/bundledelta.toml` of 2026-12-20 (19:33), the
+low-power figures from `signoff sim signoff/bundledelta.toml mod_lp` at all five corners with the committed
+1 ns step (20:01). "Worst" is the worst of the five corners: tt, ss_cold (1.71 V, −20 °C), ff_hot
+(1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, −20 °C).
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| density_fr_tt, ones density +20 µA minus −20 µA | 0.44 to 0.56 | 0.516 | | met |
+| density_fr | 0.44 to 0.56 | 0.516 | 0.391 (sf_cold) | pending |
+| states_fr, largest state | ≤ 2 FS | 1.58 | 1.68 (fs_cold) | met |
+| power_fr | ≤ 1.2 mW | 0.951 mW | | met |
+| startup_fr | ≤ 32 clocks | 18 | never (ss_cold, sf_cold, ff_hot) | pending |
+| density_lp_tt, +5 µA minus −5 µA | 0.44 to 0.56 | 0.492 | | met |
+| density_lp, states_lp | as above | 0.492, 1.76 | no value (ss_cold, sf_cold, fs_cold) | pending |
+| power_lp | ≤ 0.35 mW | 0.266 mW | | met |
+| startup_lp | ≤ 32 clocks | 17 | never (ff_hot), no value (cold corners) | pending |
+| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.13 µA | met |
+| offset_stretch | ≤ 1.5 µA | | 2.13 µA | stretch, not met |
+| gain_error | ≤ 3 % | 1.14 % | 43.5 % (sf_cold) | pending |
+| settle_error | ≤ 0.1 % | 0.208 % | 1.26 % (fs_cold) | pending |
+| settle_time (fine_end_ns) | ≤ 26 ns | 25.05 ns | 25.14 ns (ss_cold) | met |
+| phase_margin_fr | ≥ 55° | 65.8° | 32.8° (sf_cold); no crossover at +2 FS (ff_hot, fs_cold) | pending |
+| phase_margin_lp | ≥ 55° | 82.7° | no value (ff_hot, fs_cold) | pending |
+| sndr_fr, sndr_lp, agreement_fr, agreement_lp | | | | not built |
+| decimator rows | | | | not built |
+
+The cold and hot corners fail mainly because the summing nodes sit at 1.15 V (ss_cold), 1.13 V (sf_cold) and
+0.70 V (ff_hot) instead of 0.85 to 0.95 V: vbcg is the gate voltage of an NMOS diode, so the level follows the
+sum of the NMOS and PMOS thresholds. The low-power cold corners also lose bitclk edges in clkgen (see
+`doc/failures/system-lp-clock-stop.rst`). Every open item, with its reason, is listed in `signoff/pending`.
 
 ## Set-up and use
 
