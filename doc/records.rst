@@ -93,4 +93,35 @@ two hours on 2 cores, beyond CI's limit there. This is open: the transistor modu
 1.3 Fine pair over a long run (make record-finepair)
 ----------------------------------------------------
 
-FINEPAIR_TEXT
+The record runs integ1 with its input stage, DAC, bias and clkgen, loaded by integ2, with the comparator on
+integ1's oa1 closing a first-order loop at +7 uA DC input, with the kit's mismatch switched on (seed 1) at tt,
+and reads the net current held by the A and B fine pairs 2 ns after each fine gate falls. Without the fine
+reset (R1) the fine pair integrates the coarse-to-fine injection mismatch and grows by tens of uA over a few
+hundred clocks.
+
+The full record of 2000 clocks takes about 100 CPU minutes and was not run. A cut of 300 clocks was run
+(``signoff sim signoff/bundledelta.toml record_finepair --corner tt --at clocks=300``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Held fine-pair current, clocks 0 to 2 after the 200 ns ramp
+     - up to 387 uA (power-up state)
+   * - Largest held fine-pair current after clock 20
+     - 5.24 uA
+   * - Mean size, first 100 clocks (including power-up)
+     - 3.78 uA
+   * - Mean size, last 100 clocks
+     - 3.01 uA
+   * - A fine pair at clocks 50, 150, 299
+     - -0.92, -1.62, -3.09 uA
+   * - B fine pair at clocks 50, 150, 299
+     - -0.43, 4.61, 5.04 uA
+
+After power-up the fine pairs settle within a few clocks and stay within about 5 uA, which is the replica
+mismatch of this sample plus the coarse residual. The B pair moved from -0.4 to 4.6 uA between clocks 50 and
+150 and then stayed near 4.5 to 5 uA, so 300 clocks do not rule out a slow drift; the 2000-clock record is
+still to be run. An earlier 210-clock cut summed the PMOS drain current with the wrong sign (the simulator
+reports it as a positive magnitude) and its figures are discarded.
