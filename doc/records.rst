@@ -86,8 +86,8 @@ all points of a full-rate clock sit within 2 ns of the phase edges, and the low-
 over its longer half periods. The full ``signoff run`` took 63 minutes on 7 cores (261 CPU minutes): 45 for
 the specification rows and 18 for the planted fault, which reruns ``mod_fr`` at tt. With the low-power step at
 1 ns the CPU total grows to about 300 minutes: ``.ci/run`` on a clean clone with an empty HOME took 3600 s on
-this 8-core machine (specification rows 2599 s, fault 1000 s) and ended in SIGNOFF OPEN and would take well over
-two hours on 2 cores, beyond CI's limit there. This is open: the transistor modulator needs cheaper runs
+this 8-core machine (specification rows 2599 s, fault 1000 s) and ended in SIGNOFF OPEN. On 2 cores the same run
+would take well over two hours, beyond CI's limit there. This is open: the transistor modulator needs cheaper runs
 (fewer standard-cell transistors in clkgen, or a faster simulator set-up) before it fits a
 2-core machine.
 
