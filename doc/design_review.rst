@@ -6,8 +6,8 @@ bundledelta design review
 ========
 
 The plan was reviewed before design work started, by reviewers who had no part in it and who got only the
-requirements and the plan. They worked concrete cases by hand and in small ideal models; no circuit was
-simulated for the review. A second reading of the plan added one case (S1). The table below lists every
+requirements and the plan. Concrete cases were worked through step by step and in small ideal models; no
+circuit was simulated for the review. A second reading of the plan added one case (S1). The table below lists every
 finding with its severity, the fix now in the design (or the reason for none) and the bench, test or record
 that covers it. A cover marked *pending* belongs to a part that is not built yet and stands in
 ``signoff/pending``.
@@ -28,7 +28,7 @@ that covers it. A cover marked *pending* belongs to a part that is not built yet
      - The fine gates are switched to the replica voltages vrn and vrp in every coarse sub-phase, so the fine
        pair restarts from zero net current.
      - ``make record-finepair`` (2000 clocks of integ with mismatch, fine-pair current read), results in
-       the records (records.rst).
+       *bundledelta records*, section 1.3.
    * - R2
      - Steering and strobe in ph_h: a 60 uA step lands on x1 while no pair samples, the gga output rails and a
        late strobe misses the next ph_c.
@@ -71,7 +71,8 @@ that covers it. A cover marked *pending* belongs to a part that is not built yet
      - A floating monitor output swings rail to rail and kicks A1's gates by about 20 mV.
      - Serious
      - A test pin: with test = 0 the monitor copies end on the dump node.
-     - ``make record-testpin`` (mod_fr with test = 0 against test = 1), results in the records (records.rst).
+     - ``make record-testpin`` (mod_fr with test = 0 against test = 1), results in *bundledelta records*,
+       section 1.1.
    * - R9
      - No CPU budget: 25 transistor modulator runs and a 32-clock offset bench take 120 to 370 CPU minutes on
        two cores.
@@ -80,7 +81,8 @@ that covers it. A cover marked *pending* belongs to a part that is not built yet
        clocks after a 200 ns ramp and 6 clocks of start. The circuit fault aims at density_fr_tt, which runs
        at tt only. The one integ row that passes at every corner (settle_time) was tried with the A fine
        gate on ph_h, which stopped the integ post script at tt instead of failing the row.
-     - mod_fr and mod_lp print cpu_s and points_per_clock; ``make record-cpu``, results in the records (records.rst).
+     - mod_fr and mod_lp print cpu_s and points_per_clock; ``make record-cpu``, results in
+       *bundledelta records*, section 1.2.
    * - R10
      - An all-ones decimator window gives +2^18, which a 19-bit word wraps.
      - Minor

@@ -69,10 +69,13 @@ zero.
 Fix
 ---
 
-None yet. Either the integrators must power up near zero (the gga output
-swing was meant to limit a pair near 2.5 FS, which it does not do during the
-ramp), or the bench must close the loop through the comparator for some
-clocks before the pattern starts, so that y1 begins near zero.
+Two changes took the samples back into range. The gga output clamp (see the
+note on the pair current without a limit in overload) stops a pair near
+3 FS at tt, so integ1 no longer powers up at 5 to 10 FS. The bench now takes
+its bit from a counter that alternates the DAC from power-up until the
+pattern starts, which holds y1 near its power-up level without a net drift.
+With both in place the full ``signoff run`` of 2026-12-20 (schematic) met the
+offset row at ss_cold in all 30 samples, with a worst of 2.13 uA.
 
 Run
 ---
