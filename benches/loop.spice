@@ -1,6 +1,6 @@
 bundledelta grounded-gate loop gain, Tian probe at the core summing node
 * ===========================================================================
-* loop.spice - gga loop margin, A coarse closed, held 0 and +-2 FS
+* loop.spice - gga loop margin, A coarse closed, held 0, +-2 and +-2.5 FS
 * ===========================================================================
 
 * ---------------------------------------------------------------------------
@@ -103,12 +103,15 @@ set wr_vecnames
 set numdgt=8
 
 * held 0: +FS in, DAC sinks FS; held +2 FS: +FS in, DAC sources FS;
-* held -2 FS: -FS in, DAC sinks FS
+* held -2 FS: -FS in, DAC sinks FS. The +-2.5 FS cases take 1.5 FS in and
+* show where the gga output clamp sets in; no margin row reads them.
 foreach mode fr lp
-  foreach held zero plus minus
+  foreach held zero plus minus plus25 minus25
     strcmp _fr $mode fr
     strcmp _plus $held plus
     strcmp _minus $held minus
+    strcmp _plus25 $held plus25
+    strcmp _minus25 $held minus25
     let lowpower = 1
     if $_fr = 0
       let lowpower = 0
@@ -121,6 +124,13 @@ foreach mode fr lp
     end
     if $_minus = 0
       let drive = -full
+    end
+    if $_plus25 = 0
+      let drive = 1.5 * full
+      let bitlevel = 0
+    end
+    if $_minus25 = 0
+      let drive = -1.5 * full
     end
     alter iin dc = $&drive
     alter vbit dc = $&bitlevel * $&level
