@@ -37,6 +37,14 @@ test measure-known {largest, first and last averages} -body {
         [format %.4f [dict get $result finepair_last_ua]]
 } -result {249 2.000 1.0252 1.1002}
 
+test measure-start {fine sub-phases before start are left out} -body {
+    set result [finepair::measure [record 250] {start 2.5e-6 period 62.5e-9}]
+    list [dict get $result finepair_clocks] \
+        [format %.3f [dict get $result finepair_max_ua]] \
+        [format %.5f [dict get $result finepair_first_ua]] \
+        [format %.5f [dict get $result finepair_last_ua]]
+} -result {209 2.000 1.04525 1.10025}
+
 test measure-sign {a negative held current counts by its size} -body {
     set data [record 250]
     dict set data ib [lmap v [dict get $data ib] {expr {-$v}}]

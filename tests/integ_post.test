@@ -76,6 +76,13 @@ test fine-end-worst {the later B-half fall is the worst, not a rise} -body {
     near $value 8.2e-9 0.005e-9
 } -result 1
 
+test fine-end-a-late {an A half that ends later is the worst} -body {
+    set data [wave::read [file join $cases integ_wave_alate.txt]]
+    set value [integ::fine_end [dict get $data time] [dict get $data phcs] \
+        [dict get $data fas] [dict get $data fbs] [dict get $data sela] 20e-9 10e-9 1.8]
+    near $value 8.3e-9 0.005e-9
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Whole post on the synthetic records: exp(-t / 1 ns) from 4.5 ns, read
 # 0.5 ns ahead of the 90 % fall at 8.02 ns, leaves exp(-3.02) = 4.880 % of
@@ -93,6 +100,10 @@ test main-swapped {the worst step is found in the other order} -body {
 test main-odd {same figures when the A halves are odd} -body {
     integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave_odd.txt]
 } -match glob -output {*gain_error_pct = 2.0000*settle_error_pct = 4.8801*fine_end_ns = 8.200*}
+
+test main-a-late {the figures take the later A fine end} -body {
+    integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave_alate.txt]
+} -match glob -output {*fine_end_ns = 8.300*}
 
 test main-missing {a missing waveform fails} -body {
     integ::main [file join $cases integ_setup.txt] [file join $cases integ_none.txt]

@@ -73,10 +73,14 @@ proc current {steps t} {
 # ---------------------------------------------------------------------------
 
 # parity 0 puts the A halves on even halves, 1 on odd ones. taus holds the
-# settling time constants of the two steps in ps.
-proc record {path parity taus} {
+# settling time constants of the two steps in ps. fallA moves the fall of the
+# A fine gate.
+proc record {path parity taus {fallA ""}} {
     global half stop startHalf edge grid fine vdd readings
     global phcRise phcFall fineRise fineFallA fineFallB
+    if {$fallA eq ""} {
+        set fallA $fineFallA
+    }
 
     set pulses [dict create sela {} fas {} fbs {} phcs {} y1 {}]
     set count [expr {$stop / $half}]
@@ -86,7 +90,7 @@ proc record {path parity taus} {
         pulse phcs [expr {$t0 + $phcRise}] [expr {$t0 + $phcFall}] $vdd
         if {$isA} {
             pulse sela $t0 [expr {$t0 + $half}] $vdd
-            pulse fas [expr {$t0 + $fineRise}] [expr {$t0 + $fineFallA}] $vdd
+            pulse fas [expr {$t0 + $fineRise}] [expr {$t0 + $fallA}] $vdd
         } else {
             pulse fbs [expr {$t0 + $fineRise}] [expr {$t0 + $fineFallB}] $vdd
         }
@@ -162,3 +166,7 @@ setup [file join $directory integ_setup_nosteps.txt] \
 record [file join $directory integ_wave.txt] 0 {500 1000}
 record [file join $directory integ_wave_odd.txt] 1 {500 1000}
 record [file join $directory integ_wave_swapped.txt] 0 {1000 500}
+
+# A fine gate falling 0.1 ns after the B one, so the worst fine end is an A
+# half's
+record [file join $directory integ_wave_alate.txt] 0 {500 1000} 8300
