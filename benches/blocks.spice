@@ -324,6 +324,16 @@ let x1_neg_fs_lp_ua       = 1e6 * x1_neg_lp
 let x1_b_half_lp_ua       = 1e6 * x1_bhalf_lp
 let input_gain_fr         = (x1_pos_fr - x1_neg_fr) / (2 * full_fr)
 let input_gain_lp         = (x1_pos_lp - x1_neg_lp) / (2 * full_lp)
+
+* input-stage gain of each polarity from the zero-input level, worst of both
+* polarities and both modes
+let gain_pos_fr           = (x1_pos_fr - x1_zero_fr) / full_fr
+let gain_neg_fr           = (x1_zero_fr - x1_neg_fr) / full_fr
+let gain_pos_lp           = (x1_pos_lp - x1_zero_lp) / full_lp
+let gain_neg_lp           = (x1_zero_lp - x1_neg_lp) / full_lp
+let input_gain_error_fr_pct = 100 * max(abs(1 - gain_pos_fr), abs(1 - gain_neg_fr))
+let input_gain_error_lp_pct = 100 * max(abs(1 - gain_pos_lp), abs(1 - gain_neg_lp))
+let input_gain_error_pct  = max(input_gain_error_fr_pct, input_gain_error_lp_pct)
 let x2_a_half_fr_ua       = 1e6 * x2_a_fr
 let x2_b_half_fr_ua       = 1e6 * x2_b_fr
 let mon1_test1_fr_ua      = 1e6 * mon1_fr
@@ -372,6 +382,13 @@ echo "x1_neg_fs_lp_ua = $&x1_neg_fs_lp_ua"
 echo "x1_b_half_lp_ua = $&x1_b_half_lp_ua"
 echo "input_gain_fr = $&input_gain_fr"
 echo "input_gain_lp = $&input_gain_lp"
+echo "input_gain_pos_fr = $&gain_pos_fr"
+echo "input_gain_neg_fr = $&gain_neg_fr"
+echo "input_gain_pos_lp = $&gain_pos_lp"
+echo "input_gain_neg_lp = $&gain_neg_lp"
+echo "input_gain_error_fr_pct = $&input_gain_error_fr_pct"
+echo "input_gain_error_lp_pct = $&input_gain_error_lp_pct"
+echo "input_gain_error_pct = $&input_gain_error_pct"
 echo "x2_a_half_fr_ua = $&x2_a_half_fr_ua"
 echo "x2_b_half_fr_ua = $&x2_b_half_fr_ua"
 echo "mon1_test1_fr_ua = $&mon1_test1_fr_ua"

@@ -115,8 +115,8 @@ proc loop::clamp {directory mode} {
     }
 }
 
-proc loop::main {directory} {
-    foreach mode {fr lp} {
+proc loop::main {directory {modes {fr lp}}} {
+    foreach mode $modes {
         set result [worst $directory $mode]
         if {$result ne ""} {
             lassign $result margin crossover
@@ -132,5 +132,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "loop_post: SIGNOFF_DIR is not set"
         exit 1
     }
-    loop::main $::env(SIGNOFF_DIR)
+    # An argument names the modes that the deck ran, full rate and low power
+    # by default.
+    if {$::argc > 0} {
+        loop::main $::env(SIGNOFF_DIR) $::argv
+    } else {
+        loop::main $::env(SIGNOFF_DIR)
+    }
 }

@@ -74,10 +74,10 @@ test worst-nocross {a held state without a crossover leaves no worst} -body {
 # The script's main on a whole run in loop_main/: FR +2 FS never crosses, LP
 # is complete with -2 FS worst, and the clamp cases print on their own
 # ---------------------------------------------------------------------------
-proc run_post {directory} {
+proc run_post {directory args} {
     set script [file join [file dirname [info script]] .. scripts loop_post.tcl]
     set ::env(SIGNOFF_DIR) $directory
-    set output [exec [info nameofexecutable] $script 2>@1]
+    set output [exec [info nameofexecutable] $script {*}$args 2>@1]
     set figures [dict create]
     foreach {-> name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set figures $name $value
@@ -105,6 +105,11 @@ test main-clamp-apart {a poor clamp case never sets the mode's worst} -body {
     set figures [run_post [file join $cases loop_main]]
     expr {[dict get $figures pm_lp_deg] == [dict get $figures pm_lp_minus_deg]}
 } -result 1
+
+test main-modes {the modes named on the command line are read alone} -body {
+    set figures [run_post [file join $cases loop_main] lp]
+    list [dict exists $figures pm_fr_zero_deg] [dict get $figures pm_lp_deg]
+} -result {0 51.90}
 
 test main-missing {a run without its records fails} -body {
     run_post [file join $cases loop_none]
