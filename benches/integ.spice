@@ -1,39 +1,64 @@
-bundledelta integ1 gain and settling, full rate
+bundledelta integ1 gain, settling and supply step, full rate and low power
 * ===========================================================================
-* integ.spice - first integrator gain, step settling and fine-phase end
+* integ.spice - first integrator gain, settling and held supply step
 * ===========================================================================
 .include $ROOT/spice/si_integrator.spice
 
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
-.param half   = 31.25n
-.param period = {2 * half}
-.param edge   = 0.375n
-.param ramp   = 200n
-.param start  = {46 * half}
-.param clocks = 12
-.param tstop  = {start + clocks * period}
-.csparam start  = {start}
-.csparam period = {period}
-.csparam clocks = {clocks}
-.csparam tstop  = {tstop}
-.csparam level  = {vdd}
+* The deck runs full rate, then low power (lowpower = 1), whose clock and
+* every bench time are four times longer and whose currents are four times
+* smaller.
+.param lowpower = 0
+.param scale    = {1 + 3 * lowpower}
+.param half     = {31.25n * scale}
+.param period   = {2 * half}
+.param edge     = {0.375n * scale}
+.param tmax     = {0.1n * scale}
+.param ramp     = 200n
+.param warm     = 23
+.param start    = {2 * warm * half}
+.param clocks   = 12
+.param tstop    = {start + (clocks + 1) * period}
+.param full     = {40u / scale}
+.param idc      = {full / 2}
+.param tsupply  = {start + 2 * clocks * half + 13n * scale}
+.param tafter   = {tsupply + 12n * scale}
+.param window   = {2n * scale}
+.param spacing  = {1n * scale}
+.param guard    = {0.5n * scale}
+.csparam start    = {start}
+.csparam period   = {period}
+.csparam clocks   = {clocks}
+.csparam tstop    = {tstop}
+.csparam tmax     = {tmax}
+.csparam level    = {vdd}
+.csparam full     = {full}
+.csparam idc      = {idc}
+.csparam tsupply  = {tsupply}
+.csparam tafter   = {tafter}
+.csparam window   = {window}
+.csparam spacing  = {spacing}
+.csparam guard    = {guard}
 
 * ---------------------------------------------------------------------------
 * Supplies and static pins
 * ---------------------------------------------------------------------------
-vsup    vdd    0     pwl(0 0 {ramp} {vdd})
-rmode   mode   0     1k
-rrange  range  0     1k
+* vdd steps up by 20 mV in the last clock, while one cell holds
+vsup    vdd    0     pwl(0 0 {ramp} {vdd} {tsupply} {vdd} {tsupply + 1n} {vdd + 0.02})
+vmode   smode  0     pwl(0 0 {ramp} {lowpower * vdd})
+rmode   smode  mode  1k
+vrange  srange 0     pwl(0 0 {ramp} {lowpower * vdd})
+rrange  srange range 1k
 rtest   test   vdd   1k
 
 * ---------------------------------------------------------------------------
-* Clocks, 0.3 ns edges at 10 to 90 %
+* Clocks, 0.3 ns (FR) and 1.2 ns (LP) edges at 10 to 90 %
 * ---------------------------------------------------------------------------
-vphc    phc    0     pulse(0 {vdd} 0       {edge} {edge} {12.0n - edge} {half})
-vphf    phf    0     pulse(0 {vdd} 12.75n  {edge} {edge} {12.0n - edge} {half})
-vphh    phh    0     pulse(0 {vdd} 25.5n   {edge} {edge} {5.0n - edge}  {half})
+vphc    phc    0     pulse(0 {vdd} 0               {edge} {edge} {12.0n * scale - edge} {half})
+vphf    phf    0     pulse(0 {vdd} {12.75n * scale} {edge} {edge} {12.0n * scale - edge} {half})
+vphh    phh    0     pulse(0 {vdd} {25.5n * scale}  {edge} {edge} {5.0n * scale - edge}  {half})
 rphc    phc    ph_c  100
 rphf    phf    ph_f  100
 rphh    phh    ph_h  100
@@ -43,30 +68,33 @@ rphh    phh    ph_h  100
 * ---------------------------------------------------------------------------
 * Until start the comparator closes a first-order loop around integ1, which
 * brings y1 from its power-up value (near 3 FS at tt) to a cycle
-* between s and s - 40 uA, with s within 40 uA of zero, at about 40 uA a
-* clock. From start the bench sets iin and the DAC bit of each A half. iin
-* changes 1 ns after the rise of ph_c, so in an A half the coarse pair
-* absorbs the change and in a B half it goes to the dump; the n-th A half
-* from start takes the n-th value whichever half clkgen powers up in. A
-* halves 0-1 hold +20 uA and 2-3 -20 uA with the same bits (gain). From A half
-* 5 iin stays at zero, and every A half then receives the DAC current of
-* 40 uA as a step at its start, steered in from the dump (settling). The bit
-* is retimed by the rise of selb, at the start of the B half, while the DAC
-* is on the dump. Bits from A half 4 are 0 0 1 1 1 0 0, so y1 steps to
-* s + 80 uA (up to 2 FS) and back down in 40 uA steps.
+* between s and s - FS, with s within FS of zero, at about FS a clock.
+* From start the bench sets iin and the DAC bit of each A half. iin changes
+* 1 ns (FR) after the rise of ph_c, so in an A half the coarse pair absorbs
+* the change and in a B half it goes to the dump; the n-th A half from start
+* takes the n-th value whichever half clkgen powers up in. A halves 0-1 hold
+* +FS/2 and 2-3 -FS/2 with the same bits (gain). From A half 5 iin stays at
+* zero, and every A half then receives the DAC current of FS as a step at
+* its start, steered in from the dump (settling). The bit is retimed by the
+* rise of selb, at the start of the B half, while the DAC is on the dump.
+* Bits from A half 4 are 0 0 1 1 1 0 0, so y1 steps to s + 2 FS and back
+* down in steps of FS.
+.param tin  = {0.7n * scale}
+.param tbit = {20.875n * scale}
 vcm     cm     0     0.9
-iin     cm     iin   pwl(0 0 1438.200n 0 1438.500n 20u
-+ 1563.200n 20u 1563.500n -20u 1688.200n -20u 1688.500n 0)
+iin     cm     iin   pwl(0 0 {start + tin} 0 {start + tin + edge} {idc}
++ {start + 4 * half + tin} {idc} {start + 4 * half + tin + edge} {-idc}
++ {start + 8 * half + tin} {-idc} {start + 8 * half + tin + edge} 0)
 rsrc    iin    cm    1meg
 csrc    iin    cm    1p
-vbit    pbit   0     pwl(0 {vdd} 1458.375n {vdd}
-+ 1458.750n {0} 1520.875n {0}
-+ 1521.250n {vdd} 1583.375n {vdd}
-+ 1583.750n {0} 1770.875n {0}
-+ 1771.250n {vdd} 1958.375n {vdd}
-+ 1958.750n {0})
+vbit    pbit   0     pwl(0 {vdd} {start + tbit} {vdd}
++ {start + tbit + edge} 0 {start + 2 * half + tbit} 0
++ {start + 2 * half + tbit + edge} {vdd} {start + 4 * half + tbit} {vdd}
++ {start + 4 * half + tbit + edge} 0 {start + 10 * half + tbit} 0
++ {start + 10 * half + tbit + edge} {vdd} {start + 16 * half + tbit} {vdd}
++ {start + 16 * half + tbit + edge} 0)
 xret    selb   pbit   0 0 vdd vdd rbit rbitb sky130_fd_sc_hd__dfxbp_1
-vbench  pbench 0     pwl(0 0 {start + 0.625n} 0 {start + 1n} {vdd})
+vbench  pbench 0     pwl(0 0 {start + 0.625n * scale} 0 {start + 0.625n * scale + edge} {vdd})
 rbench  pbench bench 100
 xmux    cbit   rbit   bench  0 0 vdd vdd mbit  sky130_fd_sc_hd__mux2_1
 xmuxb   cbitb  rbitb  bench  0 0 vdd vdd mbitb sky130_fd_sc_hd__mux2_1
@@ -143,29 +171,46 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save sel fa fb phc x1 voa1#branch vob1#branch
-tran 0.05n $&tstop 0 0.05n
 
-* stored current of A1 from its oa1 copy, y1 from the ob1 copy
-let sela = v(sel)
-let fas  = v(fa)
-let fbs  = v(fb)
-let phcs = v(phc)
-let x1s  = v(x1)
-let ia   = -4 * i(voa1)
-let y1   = 4 * i(vob1)
-wrdata integ_wave.txt sela fas fbs phcs x1s ia y1
+* full rate, then low power
+foreach case fr lp
+  strcmp _fr $case fr
+  if $_fr ne 0
+    alterparam lowpower = 1
+    reset
+  end
+  tran $&tmax $&tstop 0 $&tmax
 
-echo "start $&start"     > integ_setup.txt
-echo "period $&period"  >> integ_setup.txt
-echo "clocks $&clocks"  >> integ_setup.txt
-echo "vdd $&level"      >> integ_setup.txt
-echo "gain 0 2 4"       >> integ_setup.txt
-echo "iin 20e-6"        >> integ_setup.txt
-* Settled reference of a step: the stored A current at 2, 1 and 0 ns before
-* the fine gate falls is extrapolated as a geometric approach, and the held
-* value is compared with that limit. Samples that do not contract have no
-* limit, so their movement over the 2 ns is taken instead.
-echo "steps 5 6 7 8 9 10" >> integ_setup.txt
-echo "stepsize 40e-6"   >> integ_setup.txt
+  * stored current of A1 from its oa1 copy, y1 from the ob1 copy
+  let sela = v(sel)
+  let fas  = v(fa)
+  let fbs  = v(fb)
+  let phcs = v(phc)
+  let x1s  = v(x1)
+  let ia   = -4 * i(voa1)
+  let y1   = 4 * i(vob1)
+
+  set prefix = integ
+  if $_fr ne 0
+    set prefix = integ_lp
+  end
+  wrdata {$prefix}_wave.txt sela fas fbs phcs x1s ia y1
+
+  echo "start $&start"                          > {$prefix}_setup.txt
+  echo "period $&period"                       >> {$prefix}_setup.txt
+  echo "clocks $&clocks"                       >> {$prefix}_setup.txt
+  echo "vdd $&level"                           >> {$prefix}_setup.txt
+  echo "gain 0 2 4"                            >> {$prefix}_setup.txt
+  echo "iin $&idc"                             >> {$prefix}_setup.txt
+  * Settled reference of a step: the stored A current at 2, 1 and 0 spacings
+  * before the fine gate falls is extrapolated as a geometric approach, and
+  * the held value is compared with that limit. Samples that do not contract
+  * have no limit, so their movement over the two spacings is taken instead.
+  echo "steps 5 6 7 8 9 10"                    >> {$prefix}_setup.txt
+  echo "stepsize $&full"                       >> {$prefix}_setup.txt
+  echo "window $&window"                       >> {$prefix}_setup.txt
+  echo "settle $&spacing $&guard"              >> {$prefix}_setup.txt
+  echo "supply $&tsupply $&tafter $&window"    >> {$prefix}_setup.txt
+end
 .endc
 .end

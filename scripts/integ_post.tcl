@@ -44,6 +44,12 @@ proc integ::setup {path required} {
     return $result
 }
 
+# A measurement that the circuit leaves without a value fails with the error
+# code {INTEG CASE}, so that only the figures resting on it go missing.
+proc integ::fail {message} {
+    return -code error -errorcode {INTEG CASE} "integ: $message"
+}
+
 proc integ::column {data name} {
     if {![dict exists $data $name]} {
         error "integ: the waveform has no column '$name'"
@@ -72,7 +78,7 @@ proc integ::a_halves {times sel start half level} {
         incr count
     }
     if {[llength $result] == 0} {
-        error "integ: sel is never high after $start"
+        fail "sel is never high after $start"
     }
     return $result
 }
@@ -84,7 +90,7 @@ proc integ::fall {times values t0 t1 level} {
             return $t
         }
     }
-    error "integ: no fall through $level between $t0 and $t1"
+    fail "no fall through $level between $t0 and $t1"
 }
 
 # Worst delay from the bench's ph_c rise to the fall of the fine gate of the
@@ -105,14 +111,14 @@ proc integ::fine_end {times phc fa fb sel start half level} {
             }
         }
         if {[llength $rises] == 0} {
-            error "integ: no ph_c rise near $t0"
+            fail "no ph_c rise near $t0"
         }
         set delay [expr {[fall $times $fine $t0 $t1 [expr {0.5 * $level}]] - [lindex $rises 0]}]
         set worst [expr {max($worst, $delay)}]
         incr count
     }
     if {$worst < 0} {
-        error "integ: no whole half after $start"
+        fail "no whole half after $start"
     }
     return $worst
 }
@@ -171,8 +177,44 @@ proc integ::settle {times values fine t0 half level spacing guard} {
     return [residual {*}$samples]
 }
 
-proc integ::main {setup_path wave_path} {
-    set setup [setup $setup_path {start period vdd gain iin steps stepsize}]
+# Change of the held current over a supply step at t_step, read in the half
+# that holds t_step: the A copy (ia) in a B half, the B copy (y1) in an A
+# half. Both windows must lie inside that half.
+proc integ::supply {times sel ia y1 start half level t_step t_after window} {
+    set held $ia
+    foreach t0 [a_halves $times $sel $start $half $level] {
+        if {$t_step >= $t0 && $t_step < $t0 + $half} {
+            set held $y1
+        }
+    }
+    set t0 [expr {$start + floor(($t_step - $start) / $half) * $half}]
+    if {$t_step - $window < $t0 || $t_after > $t0 + $half || $t_after - $window < $t_step} {
+        error "integ: supply windows leave the half from $t0"
+    }
+    if {$t_after > [lindex $times end]} {
+        fail "the supply step is past the record"
+    }
+    set before [wave::mean $times $held [expr {$t_step - $window}] $t_step]
+    set after  [wave::mean $times $held [expr {$t_after - $window}] $t_after]
+    return [expr {$after - $before}]
+}
+
+# Figure name with the case suffix ahead of the unit
+proc integ::name {base unit suffix} {
+    return "$base${suffix}_$unit"
+}
+
+# Runs one group of figures; a case failure prints a note instead of them
+proc integ::group {label script} {
+    try {
+        uplevel 1 $script
+    } trap {INTEG CASE} message {
+        puts "no figure: $label: $message"
+    }
+}
+
+proc integ::main {setup_path wave_path {suffix ""}} {
+    set setup [setup $setup_path {start period vdd gain iin steps stepsize window settle supply}]
     set data [wave::read $wave_path]
     set times [column $data time]
     set sel   [column $data sela]
@@ -182,49 +224,66 @@ proc integ::main {setup_path wave_path} {
     set ia    [column $data ia]
     set y1    [column $data y1]
 
-    set start [dict get $setup start]
-    set half  [expr {[dict get $setup period] / 2.0}]
-    set level [dict get $setup vdd]
-    set a_starts [a_halves $times $sel $start $half $level]
-
-    # gain from ob1 in the A halves
-    set readings {}
-    foreach index [dict get $setup gain] {
-        if {$index >= [llength $a_starts]} {
-            error "integ: A half $index is past the record"
-        }
-        set t0 [lindex $a_starts $index]
-        lappend readings [held $times $y1 $fa $t0 $half $level 2e-9]
+    set start  [dict get $setup start]
+    set half   [expr {[dict get $setup period] / 2.0}]
+    set level  [dict get $setup vdd]
+    set window [dict get $setup window]
+    lassign [dict get $setup settle] spacing guard
+    lassign [dict get $setup supply] t_step t_after supply_window
+    if {$guard eq "" || $supply_window eq ""} {
+        error "integ: $setup_path: settle needs spacing and guard, supply needs step, end and window"
     }
-    if {[llength $readings] != 3} {
+    if {[llength [dict get $setup gain]] != 3} {
         error "integ: gain needs three A halves"
     }
-    lassign [dict get $setup gain] first second
-    set gain [gain {*}$readings [expr {$second - $first}] [dict get $setup iin]]
 
-    # settling of the stored A current at the end of the fine sub-phase
-    set step [dict get $setup stepsize]
-    set worst 0.0
-    foreach index [dict get $setup steps] {
-        if {$index >= [llength $a_starts]} {
-            error "integ: A half $index is past the record"
+    # gain from ob1 in the A halves
+    group "gain$suffix" {
+        set a_starts [a_halves $times $sel $start $half $level]
+        set readings {}
+        foreach index [dict get $setup gain] {
+            if {$index >= [llength $a_starts]} {
+                fail "A half $index is past the record"
+            }
+            set t0 [lindex $a_starts $index]
+            lappend readings [held $times $y1 $fa $t0 $half $level $window]
         }
-        set t0 [lindex $a_starts $index]
-        set left [settle $times $ia $fa $t0 $half $level 1e-9 0.5e-9]
-        set worst [expr {max($worst, $left)}]
-        set before [held $times $ia $fa [lindex $a_starts [expr {$index - 1}]] $half $level 2e-9]
-        set after  [held $times $ia $fa $t0 $half $level 2e-9]
-        puts [format "step_%d_from_ua = %.2f" $index [expr {$before * 1e6}]]
-        puts [format "step_%d_to_ua = %.2f" $index [expr {$after * 1e6}]]
-        puts [format "step_%d_left_ua = %.4f" $index [expr {$left * 1e6}]]
+        lassign [dict get $setup gain] first second
+        set gain [gain {*}$readings [expr {$second - $first}] [dict get $setup iin]]
+        puts [format "%s = %.5f" "integ_gain$suffix" $gain]
+        puts [format "%s = %.4f" [name gain_error pct $suffix] [expr {100.0 * abs(1.0 - $gain)}]]
     }
 
-    set fine_end [fine_end $times $phc $fa $fb $sel $start $half $level]
+    # settling of the stored A current at the end of the fine sub-phase
+    group "settling$suffix" {
+        set a_starts [a_halves $times $sel $start $half $level]
+        set step [dict get $setup stepsize]
+        set worst 0.0
+        foreach index [dict get $setup steps] {
+            if {$index >= [llength $a_starts]} {
+                fail "A half $index is past the record"
+            }
+            set t0 [lindex $a_starts $index]
+            set left [settle $times $ia $fa $t0 $half $level $spacing $guard]
+            set worst [expr {max($worst, $left)}]
+            set before [held $times $ia $fa [lindex $a_starts [expr {$index - 1}]] $half $level $window]
+            set after  [held $times $ia $fa $t0 $half $level $window]
+            puts [format "%s = %.2f" [name step_${index}_from ua $suffix] [expr {$before * 1e6}]]
+            puts [format "%s = %.2f" [name step_${index}_to ua $suffix] [expr {$after * 1e6}]]
+            puts [format "%s = %.4f" [name step_${index}_left ua $suffix] [expr {$left * 1e6}]]
+        }
+        puts [format "%s = %.5f" [name settle_error pct $suffix] [expr {100.0 * $worst / abs($step)}]]
+    }
 
-    puts [format "integ_gain = %.5f" $gain]
-    puts [format "gain_error_pct = %.4f" [expr {100.0 * abs(1.0 - $gain)}]]
-    puts [format "settle_error_pct = %.5f" [expr {100.0 * $worst / abs($step)}]]
-    puts [format "fine_end_ns = %.3f" [expr {$fine_end * 1e9}]]
+    group "fine end$suffix" {
+        set fine_end [fine_end $times $phc $fa $fb $sel $start $half $level]
+        puts [format "%s = %.3f" [name fine_end ns $suffix] [expr {$fine_end * 1e9}]]
+    }
+
+    group "supply step$suffix" {
+        set change [supply $times $sel $ia $y1 $start $half $level $t_step $t_after $supply_window]
+        puts [format "%s = %.4f" [name hold_supply ua $suffix] [expr {$change * 1e6}]]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
@@ -232,6 +291,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "integ_post: SIGNOFF_DIR is not set"
         exit 1
     }
-    integ::main [file join $::env(SIGNOFF_DIR) integ_setup.txt] \
-        [file join $::env(SIGNOFF_DIR) integ_wave.txt]
+    set directory $::env(SIGNOFF_DIR)
+    integ::main [file join $directory integ_setup.txt] [file join $directory integ_wave.txt]
+    integ::main [file join $directory integ_lp_setup.txt] [file join $directory integ_lp_wave.txt] _lp
 }

@@ -117,9 +117,88 @@ test main-incomplete {a setup without steps fails} -body {
     integ::main [file join $cases integ_setup_nosteps.txt] [file join $cases integ_wave.txt]
 } -returnCodes error -match glob -result {*no 'steps'*}
 
-test main-short {a step past the record fails} -body {
-    set path [makeFile "start 20e-9\nperiod 20e-9\nvdd 1.8\ngain 0 1 2\niin 20e-6\nsteps 2 7\nstepsize 40e-6" integ_short.txt]
+test main-short {a step past the record leaves settling without a figure} -body {
+    set path [makeFile "start 20e-9\nperiod 20e-9\nvdd 1.8\ngain 0 1 2\niin 20e-6\nsteps 2 7\nstepsize 40e-6\nwindow 2e-9\nsettle 1e-9 0.5e-9\nsupply 93e-9 97e-9 1e-9" integ_short.txt]
     integ::main $path [file join $cases integ_wave.txt]
-} -returnCodes error -match glob -output {*} -result {*past the record*}
+} -match regexp -output {gain_error_pct = 2\.0000.*no figure: settling: integ: A half 7 is past the record\nfine_end_ns} -result {}
+
+# Lines that main prints, collected in a child interpreter
+proc printed {args} {
+    set child [interp create]
+    interp eval $child [list source [file join [file dirname [info script]] .. scripts integ_post.tcl]]
+    interp eval $child {
+        rename puts _puts
+        proc puts {args} {
+            lappend ::lines [lindex $args end]
+        }
+        set ::lines {}
+    }
+    interp eval $child [list integ::main {*}$args]
+    set lines [interp eval $child {set ::lines}]
+    interp delete $child
+    return $lines
+}
+
+test main-short-no-settle {a settling case that fails prints no settle_error_pct} -body {
+    set path [makeFile "start 20e-9\nperiod 20e-9\nvdd 1.8\ngain 0 1 2\niin 20e-6\nsteps 2 7\nstepsize 40e-6\nwindow 2e-9\nsettle 1e-9 0.5e-9\nsupply 93e-9 97e-9 1e-9" integ_short.txt]
+    set lines [printed $path [file join $cases integ_wave.txt]]
+    list [llength [lsearch -all -glob $lines settle_error_pct*]] \
+        [llength [lsearch -all -glob $lines gain_error_pct*]]
+} -result {0 1}
+
+# ---------------------------------------------------------------------------
+# Supply step: +0.3 uA on ia in a B half of the even records, -0.5 uA on y1
+# in the A half of the odd record at the same time
+# ---------------------------------------------------------------------------
+test supply-a-holds {the A copy is read when the step falls in a B half} -body {
+    integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave.txt]
+} -match glob -output {*hold_supply_ua = 0.31*}
+
+test supply-b-holds {the B copy is read when the step falls in an A half} -body {
+    integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave_odd.txt]
+} -match glob -output {*hold_supply_ua = -0.5000*}
+
+test supply-windows {windows that leave the half of the step fail} -body {
+    set path [makeFile "start 20e-9\nperiod 20e-9\nvdd 1.8\ngain 0 1 2\niin 20e-6\nsteps 2 3\nstepsize 40e-6\nwindow 2e-9\nsettle 1e-9 0.5e-9\nsupply 93e-9 101e-9 1e-9" integ_wide.txt]
+    integ::main $path [file join $cases integ_wave.txt]
+} -returnCodes error -match glob -output {*} -result {*supply windows leave the half*}
+
+test supply-incomplete {a supply line without its window fails} -body {
+    set path [makeFile "start 20e-9\nperiod 20e-9\nvdd 1.8\ngain 0 1 2\niin 20e-6\nsteps 2 3\nstepsize 40e-6\nwindow 2e-9\nsettle 1e-9 0.5e-9\nsupply 93e-9 97e-9" integ_nowindow.txt]
+    integ::main $path [file join $cases integ_wave.txt]
+} -returnCodes error -match glob -result {*supply needs step, end and window*}
+
+# ---------------------------------------------------------------------------
+# Low-power case and the script's main
+# ---------------------------------------------------------------------------
+test main-suffix {the low-power case prints under names of its own} -body {
+    integ::main [file join $cases integ_setup.txt] [file join $cases integ_wave.txt] _lp
+} -match glob -output {*integ_gain_lp = 0.98000*gain_error_lp_pct = 2.0000*settle_error_lp_pct = 4.88012*fine_end_lp_ns = 8.200*hold_supply_lp_ua = 0.31*}
+
+set integ_script [file join [file dirname [file normalize [info script]]] .. scripts integ_post.tcl]
+
+proc run_post {names} {
+    global cases integ_script
+    set directory [makeDirectory integ_run]
+    foreach {target source} $names {
+        file copy -force [file join $cases $source] [file join $directory $target]
+    }
+    set ::env(SIGNOFF_DIR) $directory
+    try {
+        exec [info nameofexecutable] $integ_script 2>@1
+    } finally {
+        removeDirectory integ_run
+    }
+}
+
+test script-both {the script reads the full-rate and the low-power case} -body {
+    run_post {integ_setup.txt integ_setup.txt integ_wave.txt integ_wave.txt
+        integ_lp_setup.txt integ_setup.txt integ_lp_wave.txt integ_wave_odd.txt}
+} -match glob -result {*gain_error_pct = 2.0000*hold_supply_ua = 0.31*gain_error_lp_pct = 2.0000*hold_supply_lp_ua = -0.5000*}
+
+test script-no-lp {a run without its low-power record fails} -body {
+    run_post {integ_setup.txt integ_setup.txt integ_wave.txt integ_wave.txt
+        integ_lp_setup.txt integ_setup.txt}
+} -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests

@@ -8,6 +8,9 @@
 # (A) or 8.2 ns (B), all with 0.2 ns edges. y1 shows its value only in the
 # A halves and zero in the B halves. ia steps by 40 uA in the third and
 # fourth A halves from 20 ns and settles exponentially from 4.5 ns into each.
+# A supply step at 93 ns raises ia by 0.3 uA and lowers y1 by 0.5 uA over
+# 0.2 ns; 90 to 100 ns is a B half (A holds) in the even records and an A
+# half (B holds) in the odd one.
 
 set directory [file dirname [file normalize [info script]]]
 
@@ -24,6 +27,11 @@ set step      40e-6
 # y1 in the A halves from 20 ns: +20 uA, then -20 uA, a clock each, at a
 # gain of 0.98
 set readings {5e-6 24.6e-6 5e-6 5e-6}
+
+# Supply step: time in ps, jumps of ia and y1
+set supplyStep 93000
+set supplyA    0.3e-6
+set supplyB    -0.5e-6
 
 # Sub-phases within a half
 set phcRise   0
@@ -78,6 +86,7 @@ proc current {steps t} {
 proc record {path parity taus {fallA ""}} {
     global half stop startHalf edge grid fine vdd readings
     global phcRise phcFall fineRise fineFallA fineFallB
+    global supplyStep supplyA supplyB
     if {$fallA eq ""} {
         set fallA $fineFallA
     }
@@ -119,6 +128,7 @@ proc record {path parity taus {fallA ""}} {
     for {set t 0} {$t <= $stop} {incr t $grid} {
         lappend times $t
     }
+    lappend times $supplyStep [expr {$supplyStep + $edge}]
     dict for {name pieces} $pulses {
         foreach piece $pieces {
             lassign $piece t0 t1
@@ -138,7 +148,10 @@ proc record {path parity taus {fallA ""}} {
         foreach name {sela fas fbs phcs} {
             lappend row [level $pulses $name $t]
         }
-        lappend row [expr {$vdd / 2}] [current $steps $t] [level $pulses y1 $t]
+        set jump [expr {min(1.0, max(0.0, double($t - $supplyStep) / $edge))}]
+        lappend row [expr {$vdd / 2}] \
+            [expr {[current $steps $t] + $jump * $supplyA}] \
+            [expr {[level $pulses y1 $t] + $jump * $supplyB}]
         puts $channel [join [lmap value $row {format " % .9e" $value}] ""]
     }
     close $channel
@@ -154,7 +167,8 @@ proc setup {path lines} {
     close $channel
 }
 
-set common {"start 20e-9" "period 20e-9" "clocks 4" "vdd 1.8" "gain 0 1 2"}
+set common {"start 20e-9" "period 20e-9" "clocks 4" "vdd 1.8" "gain 0 1 2"
+    "window 2e-9" "settle 1e-9 0.5e-9" "supply 93e-9 97e-9 1e-9"}
 setup [file join $directory integ_setup.txt] \
     [concat $common {"iin 20e-6" "steps 2 3" "stepsize 40e-6"}]
 setup [file join $directory integ_setup_garbled.txt] \
