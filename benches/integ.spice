@@ -9,7 +9,9 @@ bundledelta integ1 gain, settling and supply step, full rate and low power
 * ---------------------------------------------------------------------------
 * The deck runs full rate, then low power (lowpower = 1), whose clock and
 * every bench time are four times longer and whose currents are four times
-* smaller.
+* smaller. The full-rate warm-up keeps its 23 clocks because the level of
+* every step follows where the warm-up loop leaves y1; low power is in its
+* cycle after 6 clocks and takes 7.
 .param lowpower = 0
 .param scale    = {1 + 3 * lowpower}
 .param half     = {31.25n * scale}
@@ -17,7 +19,7 @@ bundledelta integ1 gain, settling and supply step, full rate and low power
 .param edge     = {0.375n * scale}
 .param tmax     = {0.1n * scale}
 .param ramp     = 200n
-.param warm     = 23
+.param warm     = {23 - 16 * lowpower}
 .param start    = {2 * warm * half}
 .param clocks   = 12
 .param tstop    = {start + (clocks + 1) * period}
