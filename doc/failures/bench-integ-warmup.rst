@@ -24,9 +24,13 @@ Fix
 The warm-up stays at 23 clocks. The run time is saved by the maximum time
 step instead (0.1 ns in full rate, against 0.05 ns), which moved
 gain_error_pct by 0.010 %, settle_error_pct by 0.0012 % and fine_end_ns by
-0.002 ns.
+0.002 ns. A step of 0.2 ns went too far: the residuals of the steps
+scattered and settle_error_pct read 0.296 %. In low power 0.4 ns matches
+0.2 ns within 0.0006 %, while 0.8 ns halved settle_error_lp_pct (0.225 %
+against 0.474 %).
 
 Run
 ---
-integ at tt, schematic, full rate only, with 23, 10 and 11 warm-up clocks
-and maximum steps of 0.05 and 0.1 ns.
+integ at tt, schematic, full rate alone with 23, 10 and 11 warm-up clocks
+and maximum steps of 0.05, 0.1 and 0.2 ns, and low power alone with 11
+warm-up clocks and 0.2, 0.4 and 0.8 ns.
