@@ -205,88 +205,6 @@ C {devices/parax_cap.sym} 420 2120 0 0 {name=C7 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 420 2110 0 1 {name=l117 sig_type=std_logic lab=ibd}
 C {devices/parax_cap.sym} 740 2120 0 0 {name=C8 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 740 2110 0 1 {name=l118 sig_type=std_logic lab=ibc}
-T {vbcg, 2.5 uA in both modes} 60 2260 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2380 0 0 {name=M30 L=4 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2350 0 1 {name=l119 sig_type=std_logic lab=s_v}
-C {devices/lab_pin.sym} 120 2410 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 2380 0 0 {name=l121 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 120 2380 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {half unit, accuracy not needed} 20 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2380 0 0 {name=M31 L=4 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 2350 0 1 {name=l123 sig_type=std_logic lab=s_v}
-C {devices/lab_pin.sym} 440 2410 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 2380 0 0 {name=l125 sig_type=std_logic lab=gmode}
-C {devices/lab_pin.sym} 440 2380 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {low power adds three halves} 340 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2380 0 0 {name=M32 L=0.5 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 760 2350 0 1 {name=l127 sig_type=std_logic lab=vpr}
-C {devices/lab_pin.sym} 760 2410 0 1 {name=l128 sig_type=std_logic lab=s_v}
-C {devices/lab_pin.sym} 720 2380 0 0 {name=l129 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 760 2380 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {cascode} 660 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2380 0 0 {name=M33 L=4 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2350 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1080 2410 0 1 {name=l132 sig_type=std_logic lab=vpr}
-C {devices/lab_pin.sym} 1040 2380 0 0 {name=l133 sig_type=std_logic lab=vpr}
-C {devices/lab_pin.sym} 1080 2380 0 1 {name=l134 sig_type=std_logic lab=vdd}
-T {2.5 uA, uncascoded is enough} 980 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2380 0 0 {name=M34 L=4 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2350 0 1 {name=l135 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1400 2410 0 1 {name=l136 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 1360 2380 0 0 {name=l137 sig_type=std_logic lab=vpr}
-C {devices/lab_pin.sym} 1400 2380 0 1 {name=l138 sig_type=std_logic lab=vdd}
-T {copy of M33} 1300 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 2380 0 0 {name=M35 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2350 0 1 {name=l139 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 1720 2410 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 2380 0 0 {name=l141 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 1720 2380 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {diode, 0.5 V at 0.63 uA each} 1620 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 2640 0 0 {name=M36 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 2610 0 1 {name=l143 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 120 2670 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 2640 0 0 {name=l145 sig_type=std_logic lab=gfull}
-C {devices/lab_pin.sym} 120 2640 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {full-rate section} 20 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2640 0 0 {name=M37 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 2610 0 1 {name=l147 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 440 2670 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 2640 0 0 {name=l149 sig_type=std_logic lab=gfull}
-C {devices/lab_pin.sym} 440 2640 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {full-rate section} 340 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 2640 0 0 {name=M38 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 760 2610 0 1 {name=l151 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 760 2670 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 2640 0 0 {name=l153 sig_type=std_logic lab=gfull}
-C {devices/lab_pin.sym} 760 2640 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {full-rate section} 660 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 2640 0 0 {name=M39 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1080 2610 0 1 {name=l155 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 1080 2670 0 1 {name=l156 sig_type=std_logic lab=gfull}
-C {devices/lab_pin.sym} 1040 2640 0 0 {name=l157 sig_type=std_logic lab=modeb}
-C {devices/lab_pin.sym} 1080 2640 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {gate switch, static} 980 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2640 0 0 {name=M40 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2610 0 1 {name=l159 sig_type=std_logic lab=gfull}
-C {devices/lab_pin.sym} 1400 2670 0 1 {name=l160 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 1360 2640 0 0 {name=l161 sig_type=std_logic lab=mode}
-C {devices/lab_pin.sym} 1400 2640 0 1 {name=l162 sig_type=std_logic lab=vdd}
-T {gate switch, static} 1300 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2640 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2610 0 1 {name=l163 sig_type=std_logic lab=gfull}
-C {devices/lab_pin.sym} 1720 2670 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 2640 0 0 {name=l165 sig_type=std_logic lab=mode}
-C {devices/lab_pin.sym} 1720 2640 0 1 {name=l166 sig_type=std_logic lab=vss}
-T {off clamp} 1620 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=M42 L=5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 2870 0 1 {name=l167 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 120 2930 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 2900 0 0 {name=l169 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 120 2900 0 1 {name=l170 sig_type=std_logic lab=vss}
-T {decoupling} 20 2950 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 420 2900 0 0 {name=C9 gnd=vss value=20f m=1}
-C {devices/lab_pin.sym} 420 2890 0 1 {name=l171 sig_type=std_logic lab=vbcg}
-T {Low power runs the vbcg diode at four times the density, which lifts vbcg by as much as the quarter-current PMOS common-gate devices lose.} 100 -560 0 0 0.2 0.2 {}
 T {DAC reference, IFS/4} 60 3040 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 3160 0 0 {name=M50 L=4 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 3130 0 1 {name=l172 sig_type=std_logic lab=s_r}
@@ -444,3 +362,83 @@ C {devices/parax_cap.sym} 1060 4200 0 0 {name=C12 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 1060 4190 0 1 {name=l272 sig_type=std_logic lab=vbn}
 C {devices/parax_cap.sym} 1380 4200 0 0 {name=C13 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 1380 4190 0 1 {name=l273 sig_type=std_logic lab=vbnc}
+T {vbcg, replica common-gate source held at vdd / 2} 60 2260 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 2380 0 0 {name=R30 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 2350 0 0 {name=l3001 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 2410 0 0 {name=l3002 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 80 2380 0 0 {name=l3003 sig_type=std_logic lab=vss}
+T {equal pair, vref = vdd / 2 over process and temperature} 140 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 2380 0 0 {name=R31 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 420 2350 0 0 {name=l3004 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 420 2410 0 0 {name=l3005 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 2380 0 0 {name=l3006 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 740 2380 0 0 {name=M30 L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 2350 0 0 {name=l3007 sig_type=std_logic lab=s_v}
+C {devices/lab_pin.sym} 760 2410 0 0 {name=l3008 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 2380 0 0 {name=l3009 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 760 2380 0 0 {name=l3010 sig_type=std_logic lab=vss}
+T {1 unit, scales with mode} 780 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 2380 0 0 {name=M31 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1080 2350 0 0 {name=l3011 sig_type=std_logic lab=vpr}
+C {devices/lab_pin.sym} 1080 2410 0 0 {name=l3012 sig_type=std_logic lab=s_v}
+C {devices/lab_pin.sym} 1040 2380 0 0 {name=l3013 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 1080 2380 0 0 {name=l3014 sig_type=std_logic lab=vss}
+T {cascode} 1100 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2380 0 0 {name=M32 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2350 0 0 {name=l3015 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 2410 0 0 {name=l3016 sig_type=std_logic lab=vpr}
+C {devices/lab_pin.sym} 1360 2380 0 0 {name=l3017 sig_type=std_logic lab=vpr}
+C {devices/lab_pin.sym} 1400 2380 0 0 {name=l3018 sig_type=std_logic lab=vdd}
+T {P reference of the replica and amplifier} 1420 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 2380 0 0 {name=M33 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 2350 0 0 {name=l3019 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 2410 0 0 {name=l3020 sig_type=std_logic lab=srep}
+C {devices/lab_pin.sym} 1680 2380 0 0 {name=l3021 sig_type=std_logic lab=vpr}
+C {devices/lab_pin.sym} 1720 2380 0 0 {name=l3022 sig_type=std_logic lab=vdd}
+T {1 unit into the replica} 1740 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2640 0 0 {name=M34 L=0.35 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 2610 0 0 {name=l3023 sig_type=std_logic lab=srep}
+C {devices/lab_pin.sym} 120 2670 0 0 {name=l3024 sig_type=std_logic lab=drep}
+C {devices/lab_pin.sym} 80 2640 0 0 {name=l3025 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 120 2640 0 0 {name=l3026 sig_type=std_logic lab=srep}
+T {MCG finger at the MCG density, 5 uA at 4.4 um} 140 2630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 2640 0 0 {name=M35 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 2610 0 0 {name=l3027 sig_type=std_logic lab=drep}
+C {devices/lab_pin.sym} 440 2670 0 0 {name=l3028 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 2640 0 0 {name=l3029 sig_type=std_logic lab=drep}
+C {devices/lab_pin.sym} 440 2640 0 0 {name=l3030 sig_type=std_logic lab=vss}
+T {holds the replica drain near the MCG drain} 460 2630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 2640 0 0 {name=M36 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 2610 0 0 {name=l3031 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 2670 0 0 {name=l3032 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 720 2640 0 0 {name=l3033 sig_type=std_logic lab=vpr}
+C {devices/lab_pin.sym} 760 2640 0 0 {name=l3034 sig_type=std_logic lab=vdd}
+T {half unit, amplifier tail} 780 2630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2640 0 0 {name=M37 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1080 2610 0 0 {name=l3035 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1080 2670 0 0 {name=l3036 sig_type=std_logic lab=amir}
+C {devices/lab_pin.sym} 1040 2640 0 0 {name=l3037 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1080 2640 0 0 {name=l3038 sig_type=std_logic lab=tail}
+T {input on vref} 1100 2630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2640 0 0 {name=M38 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2610 0 0 {name=l3039 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1400 2670 0 0 {name=l3040 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1360 2640 0 0 {name=l3041 sig_type=std_logic lab=srep}
+C {devices/lab_pin.sym} 1400 2640 0 0 {name=l3042 sig_type=std_logic lab=tail}
+T {input on the replica source} 1420 2630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=M39 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 2870 0 0 {name=l3043 sig_type=std_logic lab=amir}
+C {devices/lab_pin.sym} 120 2930 0 0 {name=l3044 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 2900 0 0 {name=l3045 sig_type=std_logic lab=amir}
+C {devices/lab_pin.sym} 120 2900 0 0 {name=l3046 sig_type=std_logic lab=vss}
+T {mirror load} 140 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2900 0 0 {name=M40 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2870 0 0 {name=l3047 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 440 2930 0 0 {name=l3048 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 2900 0 0 {name=l3049 sig_type=std_logic lab=amir}
+C {devices/lab_pin.sym} 440 2900 0 0 {name=l3050 sig_type=std_logic lab=vss}
+T {mirror load, output on vbcg} 460 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2900 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 2870 0 0 {name=l3051 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 740 2930 0 0 {name=l3052 sig_type=std_logic lab=vss}
+T {dominant pole of the replica loop, 1.9 pF} 780 2890 0 0 0.15 0.15 {}

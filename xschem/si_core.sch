@@ -62,38 +62,6 @@ C {devices/lab_pin.sym} 320 480 0 0 {name=l43 sig_type=std_logic lab=pac}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l44 sig_type=std_logic lab=ca}
 C {devices/lab_pin.sym} 320 450 0 0 {name=l45 sig_type=std_logic lab=vdd}
 T {half-size dummy} 340 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=CNac L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l48 sig_type=std_logic lab=nac}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l49 sig_type=std_logic lab=vdd}
-T {gate C sets crossover and kT/C} 40 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=CPac L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 420 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 450 0 0 {name=l52 sig_type=std_logic lab=pac}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=LNac L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l54 sig_type=std_logic lab=lpnac}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l55 sig_type=std_logic lab=lpnac}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l56 sig_type=std_logic lab=nac}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l57 sig_type=std_logic lab=vdd}
-T {low-power gate C, 1.8 x pair gate C} 40 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=KNac L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l59 sig_type=std_logic lab=lpnac}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l60 sig_type=std_logic lab=lpb}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=LPac L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 720 0 0 {name=l62 sig_type=std_logic lab=lppac}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l63 sig_type=std_logic lab=lppac}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l64 sig_type=std_logic lab=pac}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=KPac L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 720 0 0 {name=l66 sig_type=std_logic lab=lppac}
-C {devices/lab_pin.sym} 320 780 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 750 0 0 {name=l68 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {devices/parax_cap.sym} 150 900 0 0 {name=CWNac gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 150 890 0 0 {name=l70 sig_type=std_logic lab=nac}
 C {devices/parax_cap.sym} 200 900 0 0 {name=CWPac gnd=vss value=2f m=1}
@@ -134,38 +102,6 @@ C {devices/lab_pin.sym} 1020 480 0 0 {name=l93 sig_type=std_logic lab=paf}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l94 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1020 450 0 0 {name=l95 sig_type=std_logic lab=vdd}
 T {half-size dummy} 1040 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=CNaf L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 270 0 0 {name=l96 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 330 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l98 sig_type=std_logic lab=naf}
-C {devices/lab_pin.sym} 720 300 0 0 {name=l99 sig_type=std_logic lab=vdd}
-T {gate C sets crossover and kT/C} 740 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 450 0 0 {name=CPaf L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 420 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 480 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 680 450 0 0 {name=l102 sig_type=std_logic lab=paf}
-C {devices/lab_pin.sym} 720 450 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 600 0 0 {name=LNaf L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 570 0 0 {name=l104 sig_type=std_logic lab=lpnaf}
-C {devices/lab_pin.sym} 720 630 0 0 {name=l105 sig_type=std_logic lab=lpnaf}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l106 sig_type=std_logic lab=naf}
-C {devices/lab_pin.sym} 720 600 0 0 {name=l107 sig_type=std_logic lab=vdd}
-T {low-power gate C, 1.8 x pair gate C} 740 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=KNaf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 570 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 630 0 0 {name=l109 sig_type=std_logic lab=lpnaf}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l110 sig_type=std_logic lab=lpb}
-C {devices/lab_pin.sym} 1020 600 0 0 {name=l111 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 750 0 0 {name=LPaf L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 720 0 0 {name=l112 sig_type=std_logic lab=lppaf}
-C {devices/lab_pin.sym} 720 780 0 0 {name=l113 sig_type=std_logic lab=lppaf}
-C {devices/lab_pin.sym} 680 750 0 0 {name=l114 sig_type=std_logic lab=paf}
-C {devices/lab_pin.sym} 720 750 0 0 {name=l115 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=KPaf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 720 0 0 {name=l116 sig_type=std_logic lab=lppaf}
-C {devices/lab_pin.sym} 1020 780 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 750 0 0 {name=l118 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 1020 750 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=RNaf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 0 {name=l120 sig_type=std_logic lab=vrn}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l121 sig_type=std_logic lab=naf}
@@ -217,38 +153,6 @@ C {devices/lab_pin.sym} 1720 480 0 0 {name=l151 sig_type=std_logic lab=pbc}
 C {devices/lab_pin.sym} 1680 450 0 0 {name=l152 sig_type=std_logic lab=cb}
 C {devices/lab_pin.sym} 1720 450 0 0 {name=l153 sig_type=std_logic lab=vdd}
 T {half-size dummy} 1740 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=CNbc L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l154 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l155 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l156 sig_type=std_logic lab=nbc}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l157 sig_type=std_logic lab=vdd}
-T {gate C sets crossover and kT/C} 1440 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 450 0 0 {name=CPbc L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 420 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 480 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1380 450 0 0 {name=l160 sig_type=std_logic lab=pbc}
-C {devices/lab_pin.sym} 1420 450 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=LNbc L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 570 0 0 {name=l162 sig_type=std_logic lab=lpnbc}
-C {devices/lab_pin.sym} 1420 630 0 0 {name=l163 sig_type=std_logic lab=lpnbc}
-C {devices/lab_pin.sym} 1380 600 0 0 {name=l164 sig_type=std_logic lab=nbc}
-C {devices/lab_pin.sym} 1420 600 0 0 {name=l165 sig_type=std_logic lab=vdd}
-T {low-power gate C, 1.8 x pair gate C} 1440 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=KNbc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 570 0 0 {name=l166 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1720 630 0 0 {name=l167 sig_type=std_logic lab=lpnbc}
-C {devices/lab_pin.sym} 1680 600 0 0 {name=l168 sig_type=std_logic lab=lpb}
-C {devices/lab_pin.sym} 1720 600 0 0 {name=l169 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 750 0 0 {name=LPbc L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 720 0 0 {name=l170 sig_type=std_logic lab=lppbc}
-C {devices/lab_pin.sym} 1420 780 0 0 {name=l171 sig_type=std_logic lab=lppbc}
-C {devices/lab_pin.sym} 1380 750 0 0 {name=l172 sig_type=std_logic lab=pbc}
-C {devices/lab_pin.sym} 1420 750 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 750 0 0 {name=KPbc L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 720 0 0 {name=l174 sig_type=std_logic lab=lppbc}
-C {devices/lab_pin.sym} 1720 780 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 750 0 0 {name=l176 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 1720 750 0 0 {name=l177 sig_type=std_logic lab=vss}
 C {devices/parax_cap.sym} 1550 900 0 0 {name=CWNbc gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 1550 890 0 0 {name=l178 sig_type=std_logic lab=nbc}
 C {devices/parax_cap.sym} 1600 900 0 0 {name=CWPbc gnd=vss value=2f m=1}
@@ -289,38 +193,6 @@ C {devices/lab_pin.sym} 2420 480 0 0 {name=l201 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2380 450 0 0 {name=l202 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2420 450 0 0 {name=l203 sig_type=std_logic lab=vdd}
 T {half-size dummy} 2440 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=CNbf L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 270 0 0 {name=l204 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2120 330 0 0 {name=l205 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l206 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 2120 300 0 0 {name=l207 sig_type=std_logic lab=vdd}
-T {gate C sets crossover and kT/C} 2140 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 450 0 0 {name=CPbf L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 420 0 0 {name=l208 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 480 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2080 450 0 0 {name=l210 sig_type=std_logic lab=pbf}
-C {devices/lab_pin.sym} 2120 450 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=LNbf L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 570 0 0 {name=l212 sig_type=std_logic lab=lpnbf}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=l213 sig_type=std_logic lab=lpnbf}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l214 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 2120 600 0 0 {name=l215 sig_type=std_logic lab=vdd}
-T {low-power gate C, 1.8 x pair gate C} 2140 590 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=KNbf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l216 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l217 sig_type=std_logic lab=lpnbf}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l218 sig_type=std_logic lab=lpb}
-C {devices/lab_pin.sym} 2420 600 0 0 {name=l219 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=LPbf L=2 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 720 0 0 {name=l220 sig_type=std_logic lab=lppbf}
-C {devices/lab_pin.sym} 2120 780 0 0 {name=l221 sig_type=std_logic lab=lppbf}
-C {devices/lab_pin.sym} 2080 750 0 0 {name=l222 sig_type=std_logic lab=pbf}
-C {devices/lab_pin.sym} 2120 750 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=KPbf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 720 0 0 {name=l224 sig_type=std_logic lab=lppbf}
-C {devices/lab_pin.sym} 2420 780 0 0 {name=l225 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2380 750 0 0 {name=l226 sig_type=std_logic lab=lp}
-C {devices/lab_pin.sym} 2420 750 0 0 {name=l227 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=RNbf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 870 0 0 {name=l228 sig_type=std_logic lab=vrn}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l229 sig_type=std_logic lab=nbf}
@@ -428,3 +300,107 @@ C {devices/lab_pin.sym} 2420 1620 0 0 {name=l298 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 1680 0 0 {name=l299 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 2380 1650 0 0 {name=l300 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2420 1650 0 0 {name=l301 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CNac model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l2001 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l2002 sig_type=std_logic lab=vss}
+T {gate C to vss, the N memory source} 40 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CPac model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 420 0 0 {name=l2003 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 0 480 0 0 {name=l2004 sig_type=std_logic lab=vdd}
+T {gate C to vdd, the P memory source} 40 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=LNac model=cap_mim_m3_1 W=17.9 L=17.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l2005 sig_type=std_logic lab=nac}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l2006 sig_type=std_logic lab=lpnac}
+T {low-power gate C, 1.8 x pair gate C} 40 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=KNac L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l2007 sig_type=std_logic lab=lpnac}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l2008 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l2009 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l2010 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 750 0 0 {name=LPac model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 720 0 0 {name=l2011 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 0 780 0 0 {name=l2012 sig_type=std_logic lab=lppac}
+T {low-power gate C} 40 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=KPac L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 720 0 0 {name=l2013 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l2014 sig_type=std_logic lab=lppac}
+C {devices/lab_pin.sym} 280 750 0 0 {name=l2015 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 320 750 0 0 {name=l2016 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=CNaf model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 270 0 0 {name=l2017 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 700 330 0 0 {name=l2018 sig_type=std_logic lab=vss}
+T {gate C to vss, the N memory source} 740 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 450 0 0 {name=CPaf model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 420 0 0 {name=l2019 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 700 480 0 0 {name=l2020 sig_type=std_logic lab=vdd}
+T {gate C to vdd, the P memory source} 740 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=LNaf model=cap_mim_m3_1 W=17.9 L=17.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 570 0 0 {name=l2021 sig_type=std_logic lab=naf}
+C {devices/lab_pin.sym} 700 630 0 0 {name=l2022 sig_type=std_logic lab=lpnaf}
+T {low-power gate C, 1.8 x pair gate C} 740 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=KNaf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 570 0 0 {name=l2023 sig_type=std_logic lab=lpnaf}
+C {devices/lab_pin.sym} 1020 630 0 0 {name=l2024 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l2025 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1020 600 0 0 {name=l2026 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 750 0 0 {name=LPaf model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 720 0 0 {name=l2027 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 700 780 0 0 {name=l2028 sig_type=std_logic lab=lppaf}
+T {low-power gate C} 740 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 750 0 0 {name=KPaf L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 720 0 0 {name=l2029 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 780 0 0 {name=l2030 sig_type=std_logic lab=lppaf}
+C {devices/lab_pin.sym} 980 750 0 0 {name=l2031 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 1020 750 0 0 {name=l2032 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CNbc model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=l2033 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1400 330 0 0 {name=l2034 sig_type=std_logic lab=vss}
+T {gate C to vss, the N memory source} 1440 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 450 0 0 {name=CPbc model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 420 0 0 {name=l2035 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1400 480 0 0 {name=l2036 sig_type=std_logic lab=vdd}
+T {gate C to vdd, the P memory source} 1440 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=LNbc model=cap_mim_m3_1 W=17.9 L=17.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 570 0 0 {name=l2037 sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 1400 630 0 0 {name=l2038 sig_type=std_logic lab=lpnbc}
+T {low-power gate C, 1.8 x pair gate C} 1440 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 600 0 0 {name=KNbc L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 570 0 0 {name=l2039 sig_type=std_logic lab=lpnbc}
+C {devices/lab_pin.sym} 1720 630 0 0 {name=l2040 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l2041 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 1720 600 0 0 {name=l2042 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 750 0 0 {name=LPbc model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 720 0 0 {name=l2043 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1400 780 0 0 {name=l2044 sig_type=std_logic lab=lppbc}
+T {low-power gate C} 1440 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 750 0 0 {name=KPbc L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 720 0 0 {name=l2045 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1720 780 0 0 {name=l2046 sig_type=std_logic lab=lppbc}
+C {devices/lab_pin.sym} 1680 750 0 0 {name=l2047 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 1720 750 0 0 {name=l2048 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CNbf model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 270 0 0 {name=l2049 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2100 330 0 0 {name=l2050 sig_type=std_logic lab=vss}
+T {gate C to vss, the N memory source} 2140 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 450 0 0 {name=CPbf model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 420 0 0 {name=l2051 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2100 480 0 0 {name=l2052 sig_type=std_logic lab=vdd}
+T {gate C to vdd, the P memory source} 2140 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 600 0 0 {name=LNbf model=cap_mim_m3_1 W=17.9 L=17.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l2053 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l2054 sig_type=std_logic lab=lpnbf}
+T {low-power gate C, 1.8 x pair gate C} 2140 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=KNbf L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l2055 sig_type=std_logic lab=lpnbf}
+C {devices/lab_pin.sym} 2420 630 0 0 {name=l2056 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l2057 sig_type=std_logic lab=lp}
+C {devices/lab_pin.sym} 2420 600 0 0 {name=l2058 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 750 0 0 {name=LPbf model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 720 0 0 {name=l2059 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2100 780 0 0 {name=l2060 sig_type=std_logic lab=lppbf}
+T {low-power gate C} 2140 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 750 0 0 {name=KPbf L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 720 0 0 {name=l2061 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 780 0 0 {name=l2062 sig_type=std_logic lab=lppbf}
+C {devices/lab_pin.sym} 2380 750 0 0 {name=l2063 sig_type=std_logic lab=lpb}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l2064 sig_type=std_logic lab=vdd}
