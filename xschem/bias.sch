@@ -414,25 +414,25 @@ C {devices/lab_pin.sym} 760 2670 0 0 {name=l3032 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 720 2640 0 0 {name=l3033 sig_type=std_logic lab=vpr}
 C {devices/lab_pin.sym} 760 2640 0 0 {name=l3034 sig_type=std_logic lab=vdd}
 T {half unit, amplifier tail} 780 2630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2640 0 0 {name=M37 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 2640 0 0 {name=M37 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 2610 0 0 {name=l3035 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1080 2670 0 0 {name=l3036 sig_type=std_logic lab=amir}
 C {devices/lab_pin.sym} 1040 2640 0 0 {name=l3037 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1080 2640 0 0 {name=l3038 sig_type=std_logic lab=tail}
 T {input on vref} 1100 2630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2640 0 0 {name=M38 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 2640 0 0 {name=M38 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 2610 0 0 {name=l3039 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1400 2670 0 0 {name=l3040 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 1360 2640 0 0 {name=l3041 sig_type=std_logic lab=srep}
 C {devices/lab_pin.sym} 1400 2640 0 0 {name=l3042 sig_type=std_logic lab=tail}
 T {input on the replica source} 1420 2630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=M39 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=M39 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2870 0 0 {name=l3043 sig_type=std_logic lab=amir}
 C {devices/lab_pin.sym} 120 2930 0 0 {name=l3044 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 2900 0 0 {name=l3045 sig_type=std_logic lab=amir}
 C {devices/lab_pin.sym} 120 2900 0 0 {name=l3046 sig_type=std_logic lab=vss}
 T {mirror load} 140 2890 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2900 0 0 {name=M40 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2900 0 0 {name=M40 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 2870 0 0 {name=l3047 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 440 2930 0 0 {name=l3048 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 2900 0 0 {name=l3049 sig_type=std_logic lab=amir}
