@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l42 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {16:1 of MND, equal to the x source} 40 490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MNC L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MNC L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l44 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l45 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l46 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {cascode, keeps gn steps off nb} 440 490 0 0 0.15 0.15 {}
+T {cascode, keeps gn steps off nb, wide for gn near 0.2 V} 440 490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MBM L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l49 sig_type=std_logic lab=nb}
@@ -82,132 +82,139 @@ C {devices/lab_pin.sym} 780 500 0 0 {name=l50 sig_type=std_logic lab=ibf}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l51 sig_type=std_logic lab=vdd}
 T {one finger of ibg, 2.5 uA} 840 490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MND L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l52 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l52 sig_type=std_logic lab=snd}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l54 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {sink reference} 1240 490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 500 0 0 {name=MNE L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 470 0 0 {name=l56 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2420 530 0 0 {name=l57 sig_type=std_logic lab=snd}
+C {devices/lab_pin.sym} 2380 500 0 0 {name=l58 sig_type=std_logic lab=vnc}
+C {devices/lab_pin.sym} 2420 500 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {cascode, MND at the Vds of MNS} 2440 490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 500 0 0 {name=RNB L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 470 0 0 {name=l56 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1600 530 0 0 {name=l57 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 1580 500 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 470 0 0 {name=l60 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1600 530 0 0 {name=l61 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {nb filter, pole near 0.7 MHz} 1640 490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=CNB L=4 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 470 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 530 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l61 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 2020 500 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 470 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 530 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l65 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 2020 500 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {1 pF to vss, the source of MNS} 2040 490 0 0 0.15 0.15 {}
 T {Cascode gates} 0 670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MBC L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 720 0 0 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l64 sig_type=std_logic lab=vnc}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l65 sig_type=std_logic lab=ibf}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 720 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l68 sig_type=std_logic lab=vnc}
+C {devices/lab_pin.sym} -20 750 0 0 {name=l69 sig_type=std_logic lab=ibf}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {one finger of ibg} 40 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MNB L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 720 0 0 {name=l67 sig_type=std_logic lab=vnc}
-C {devices/lab_pin.sym} 420 780 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 750 0 0 {name=l69 sig_type=std_logic lab=vnc}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {2 x MNS density, gn may fall to 0.25 V} 440 740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MNB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 720 0 0 {name=l71 sig_type=std_logic lab=vnc}
+C {devices/lab_pin.sym} 420 780 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l73 sig_type=std_logic lab=vnc}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {MNS density, MNS at 0.1 V, gn may fall to 0.2 V} 440 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MNP L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 720 0 0 {name=l71 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 820 780 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 750 0 0 {name=l73 sig_type=std_logic lab=nbf}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 720 0 0 {name=l75 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 750 0 0 {name=l77 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {one unit of the sink} 840 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MPB L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 720 0 0 {name=l75 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l76 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 1180 750 0 0 {name=l77 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 1220 750 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l80 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l81 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l82 sig_type=std_logic lab=vdd}
 T {4 x MSX density, MSX keeps 0.3 V} 1240 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=CNC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 720 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 780 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 750 0 0 {name=l81 sig_type=std_logic lab=vnc}
-C {devices/lab_pin.sym} 1620 750 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 720 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 780 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 750 0 0 {name=l85 sig_type=std_logic lab=vnc}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=l86 sig_type=std_logic lab=vss}
 T {decoupling} 1640 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 750 0 0 {name=CPC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 720 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 780 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 750 0 0 {name=l85 sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 2020 750 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 720 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 780 0 0 {name=l88 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 750 0 0 {name=l89 sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 2020 750 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {decoupling} 2040 740 0 0 0.15 0.15 {}
 T {Output limit} 0 920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MSER L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 0 {name=l87 sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l88 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l89 sig_type=std_logic lab=vgh}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l91 sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l92 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l93 sig_type=std_logic lab=vgh}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {5 uA/um at 40 uA, cuts off as gn reaches hn} 40 990 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MPR L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 970 0 0 {name=l91 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l92 sig_type=std_logic lab=vgh}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l93 sig_type=std_logic lab=ibf}
-C {devices/lab_pin.sym} 420 1000 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l96 sig_type=std_logic lab=vgh}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l97 sig_type=std_logic lab=ibf}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l98 sig_type=std_logic lab=vdd}
 T {10 uA, equal to ibg} 440 990 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1000 0 0 {name=RSR L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l95 sig_type=std_logic lab=vgh}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l96 sig_type=std_logic lab=dr}
-C {devices/lab_pin.sym} 780 1000 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {drops MSR Vds to that of MSER at the limit} 840 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MSF L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l99 sig_type=std_logic lab=vgh}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l100 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l101 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l102 sig_type=std_logic lab=vgh}
+T {level shift, MSR Vds near that of MSER at the limit} 840 990 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MSR L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 970 0 0 {name=l98 sig_type=std_logic lab=dr}
-C {devices/lab_pin.sym} 1220 1030 0 0 {name=l99 sig_type=std_logic lab=hn}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l100 sig_type=std_logic lab=vgh}
-C {devices/lab_pin.sym} 1220 1000 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l103 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l104 sig_type=std_logic lab=hn}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l105 sig_type=std_logic lab=vgh}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {MSER density} 1240 990 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1000 0 0 {name=MHN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 970 0 0 {name=l102 sig_type=std_logic lab=hn}
-C {devices/lab_pin.sym} 1620 1030 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l104 sig_type=std_logic lab=hn}
-C {devices/lab_pin.sym} 1620 1000 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 970 0 0 {name=l107 sig_type=std_logic lab=hn}
+C {devices/lab_pin.sym} 1620 1030 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l109 sig_type=std_logic lab=hn}
+C {devices/lab_pin.sym} 1620 1000 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {one N memory finger at 5 uA/um} 1640 990 0 0 0.15 0.15 {}
 T {Replica of the memory pair at Iq} 0 1170 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1250 0 0 {name=MLM L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1220 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1280 0 0 {name=l107 sig_type=std_logic lab=vrn}
-C {devices/lab_pin.sym} -20 1250 0 0 {name=l108 sig_type=std_logic lab=ibf}
-C {devices/lab_pin.sym} 20 1250 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1220 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1280 0 0 {name=l112 sig_type=std_logic lab=vrn}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=l113 sig_type=std_logic lab=ibf}
+C {devices/lab_pin.sym} 20 1250 0 0 {name=l114 sig_type=std_logic lab=vdd}
 T {one finger of ibg, 2.5 uA} 40 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1250 0 0 {name=MRN L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1220 0 0 {name=l110 sig_type=std_logic lab=vrn}
-C {devices/lab_pin.sym} 420 1280 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 1250 0 0 {name=l112 sig_type=std_logic lab=vrn}
-C {devices/lab_pin.sym} 420 1250 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1220 0 0 {name=l115 sig_type=std_logic lab=vrn}
+C {devices/lab_pin.sym} 420 1280 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=l117 sig_type=std_logic lab=vrn}
+C {devices/lab_pin.sym} 420 1250 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {1:6 of the N memory at 2.5 uA} 440 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1250 0 0 {name=MRP L=0.35 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1220 0 0 {name=l114 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 1280 0 0 {name=l115 sig_type=std_logic lab=vrp}
-C {devices/lab_pin.sym} 780 1250 0 0 {name=l116 sig_type=std_logic lab=vrp}
-C {devices/lab_pin.sym} 820 1250 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 1220 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 1280 0 0 {name=l120 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=l121 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 820 1250 0 0 {name=l122 sig_type=std_logic lab=vdd}
 T {ibl termination, 1.5 x the 1:3 width for its lower Vsd} 840 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=CRN L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1220 0 0 {name=l118 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 1280 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 1250 0 0 {name=l120 sig_type=std_logic lab=vrn}
-C {devices/lab_pin.sym} 1220 1250 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1220 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 1280 0 0 {name=l124 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 1250 0 0 {name=l125 sig_type=std_logic lab=vrn}
+C {devices/lab_pin.sym} 1220 1250 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {holds vrn through resets and parking} 1240 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1250 0 0 {name=CRP L=4 W=30 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1220 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 1280 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1580 1250 0 0 {name=l124 sig_type=std_logic lab=vrp}
-C {devices/lab_pin.sym} 1620 1250 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1220 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1280 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1250 0 0 {name=l129 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 1620 1250 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {holds vrp through resets and parking} 1640 1240 0 0 0.15 0.15 {}
 T {Level shift and parking} 0 1420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=SGN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 0 0 {name=l126 sig_type=std_logic lab=vrn}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l127 sig_type=std_logic lab=gn}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l128 sig_type=std_logic lab=park}
-C {devices/lab_pin.sym} 20 1500 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l131 sig_type=std_logic lab=vrn}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l132 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l133 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l134 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=SGP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1470 0 0 {name=l130 sig_type=std_logic lab=vrp}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=l131 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l132 sig_type=std_logic lab=parkb}
-C {devices/lab_pin.sym} 420 1500 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l135 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l136 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l137 sig_type=std_logic lab=parkb}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l138 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=CLS model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1470 0 0 {name=l134 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 1000 1530 0 0 {name=l135 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 1000 1470 0 0 {name=l139 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1000 1530 0 0 {name=l140 sig_type=std_logic lab=gn}
 T {3 x the P gate load, so gp follows gn} 1040 1490 0 0 0.15 0.15 {}
