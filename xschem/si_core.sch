@@ -51,18 +51,17 @@ C {devices/lab_pin.sym} 320 180 0 0 {name=l35 sig_type=std_logic lab=nac}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l36 sig_type=std_logic lab=cab}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {half-size dummy} 340 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=SPac L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=SPac L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l38 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l39 sig_type=std_logic lab=pac}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l40 sig_type=std_logic lab=cab}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l41 sig_type=std_logic lab=gp}
-T {own well on gp, no body effect at low gp} 340 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=DPac L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=DPac L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 420 0 0 {name=l42 sig_type=std_logic lab=pac}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l43 sig_type=std_logic lab=pac}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l44 sig_type=std_logic lab=ca}
-C {devices/lab_pin.sym} 320 450 0 0 {name=l45 sig_type=std_logic lab=pac}
-T {half-size dummy, well on the gate it cleans} 340 440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l45 sig_type=std_logic lab=vdd}
+T {half-size dummy} 340 440 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 150 900 0 0 {name=CWNac gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 150 890 0 0 {name=l70 sig_type=std_logic lab=nac}
 C {devices/parax_cap.sym} 200 900 0 0 {name=CWPac gnd=vss value=2f m=1}
@@ -92,18 +91,17 @@ C {devices/lab_pin.sym} 1020 180 0 0 {name=l85 sig_type=std_logic lab=naf}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l86 sig_type=std_logic lab=fab}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l87 sig_type=std_logic lab=vss}
 T {half-size dummy} 1040 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=SPaf L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=SPaf L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l88 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l89 sig_type=std_logic lab=paf}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l90 sig_type=std_logic lab=fab}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l91 sig_type=std_logic lab=gp}
-T {own well on gp, no body effect at low gp} 1040 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=DPaf L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=DPaf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 420 0 0 {name=l92 sig_type=std_logic lab=paf}
 C {devices/lab_pin.sym} 1020 480 0 0 {name=l93 sig_type=std_logic lab=paf}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l94 sig_type=std_logic lab=fa}
-C {devices/lab_pin.sym} 1020 450 0 0 {name=l95 sig_type=std_logic lab=paf}
-T {half-size dummy, well on the gate it cleans} 1040 440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l95 sig_type=std_logic lab=vdd}
+T {half-size dummy} 1040 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=RNaf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 0 {name=l120 sig_type=std_logic lab=vrn}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l121 sig_type=std_logic lab=naf}
@@ -144,18 +142,17 @@ C {devices/lab_pin.sym} 1720 180 0 0 {name=l143 sig_type=std_logic lab=nbc}
 C {devices/lab_pin.sym} 1680 150 0 0 {name=l144 sig_type=std_logic lab=cbb}
 C {devices/lab_pin.sym} 1720 150 0 0 {name=l145 sig_type=std_logic lab=vss}
 T {half-size dummy} 1740 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=SPbc L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=SPbc L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l146 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l147 sig_type=std_logic lab=pbc}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l148 sig_type=std_logic lab=cbb}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l149 sig_type=std_logic lab=gp}
-T {own well on gp, no body effect at low gp} 1740 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 450 0 0 {name=DPbc L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 450 0 0 {name=DPbc L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 420 0 0 {name=l150 sig_type=std_logic lab=pbc}
 C {devices/lab_pin.sym} 1720 480 0 0 {name=l151 sig_type=std_logic lab=pbc}
 C {devices/lab_pin.sym} 1680 450 0 0 {name=l152 sig_type=std_logic lab=cb}
-C {devices/lab_pin.sym} 1720 450 0 0 {name=l153 sig_type=std_logic lab=pbc}
-T {half-size dummy, well on the gate it cleans} 1740 440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1720 450 0 0 {name=l153 sig_type=std_logic lab=vdd}
+T {half-size dummy} 1740 440 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 1550 900 0 0 {name=CWNbc gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 1550 890 0 0 {name=l178 sig_type=std_logic lab=nbc}
 C {devices/parax_cap.sym} 1600 900 0 0 {name=CWPbc gnd=vss value=2f m=1}
@@ -185,18 +182,17 @@ C {devices/lab_pin.sym} 2420 180 0 0 {name=l193 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 2380 150 0 0 {name=l194 sig_type=std_logic lab=fbb}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l195 sig_type=std_logic lab=vss}
 T {half-size dummy} 2440 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=SPbf L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=SPbf L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l196 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l197 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l198 sig_type=std_logic lab=fbb}
-C {devices/lab_pin.sym} 2420 300 0 0 {name=l199 sig_type=std_logic lab=gp}
-T {own well on gp, no body effect at low gp} 2440 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=DPbf L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 300 0 0 {name=l199 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=DPbf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 420 0 0 {name=l200 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2420 480 0 0 {name=l201 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2380 450 0 0 {name=l202 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 2420 450 0 0 {name=l203 sig_type=std_logic lab=pbf}
-T {half-size dummy, well on the gate it cleans} 2440 440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 450 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {half-size dummy} 2440 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=RNbf L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 870 0 0 {name=l228 sig_type=std_logic lab=vrn}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l229 sig_type=std_logic lab=nbf}
@@ -408,3 +404,27 @@ C {devices/lab_pin.sym} 2420 720 0 0 {name=l2061 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 780 0 0 {name=l2062 sig_type=std_logic lab=lppbf}
 C {devices/lab_pin.sym} 2380 750 0 0 {name=l2063 sig_type=std_logic lab=lpb}
 C {devices/lab_pin.sym} 2420 750 0 0 {name=l2064 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 300 0 0 {name=TPac L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l2501 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l2502 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l2503 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l2504 sig_type=std_logic lab=vss}
+T {N half of the P gate switch, conducts where gp is low at the cold corners} 640 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=TPaf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 270 0 0 {name=l2505 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1320 330 0 0 {name=l2506 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l2507 sig_type=std_logic lab=fa}
+C {devices/lab_pin.sym} 1320 300 0 0 {name=l2508 sig_type=std_logic lab=vss}
+T {N half of the P gate switch, conducts where gp is low at the cold corners} 1340 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=TPbc L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 0 {name=l2509 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l2510 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l2511 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l2512 sig_type=std_logic lab=vss}
+T {N half of the P gate switch, conducts where gp is low at the cold corners} 2040 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 300 0 0 {name=TPbf L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 270 0 0 {name=l2513 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 2720 330 0 0 {name=l2514 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l2515 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 2720 300 0 0 {name=l2516 sig_type=std_logic lab=vss}
+T {N half of the P gate switch, conducts where gp is low at the cold corners} 2740 290 0 0 0.15 0.15 {}
