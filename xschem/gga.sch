@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l42 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {16:1 of MND, equal to the x source} 40 490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MNC L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MNC L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l44 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l45 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l46 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {cascode, keeps gn steps off nb, wide for gn near 0.2 V} 440 490 0 0 0.15 0.15 {}
+T {cascode, keeps gn steps off nb} 440 490 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MBM L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l49 sig_type=std_logic lab=nb}
@@ -111,12 +111,12 @@ C {devices/lab_pin.sym} 20 780 0 0 {name=l68 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l69 sig_type=std_logic lab=ibf}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l70 sig_type=std_logic lab=vdd}
 T {one finger of ibg} 40 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MNB L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MNB L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l71 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l73 sig_type=std_logic lab=vnc}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {MNS density, MNS at 0.1 V, gn may fall to 0.2 V} 440 740 0 0 0.15 0.15 {}
+T {4 x MNS density, MNS saturated at 0.23 V} 440 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=MNP L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l75 sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l76 sig_type=std_logic lab=vss}

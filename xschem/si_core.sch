@@ -300,11 +300,11 @@ C {devices/lab_pin.sym} 2420 1620 0 0 {name=l298 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 1680 0 0 {name=l299 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 2380 1650 0 0 {name=l300 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2420 1650 0 0 {name=l301 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CNac model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CNac model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l2001 sig_type=std_logic lab=nac}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l2002 sig_type=std_logic lab=vss}
 T {gate C to vss, the N memory source} 40 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CPac model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CPac model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 420 0 0 {name=l2003 sig_type=std_logic lab=pac}
 C {devices/lab_pin.sym} 0 480 0 0 {name=l2004 sig_type=std_logic lab=vdd}
 T {gate C to vdd, the P memory source} 40 440 0 0 0.15 0.15 {}
@@ -326,11 +326,11 @@ C {devices/lab_pin.sym} 320 720 0 0 {name=l2013 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 780 0 0 {name=l2014 sig_type=std_logic lab=lppac}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l2015 sig_type=std_logic lab=lpb}
 C {devices/lab_pin.sym} 320 750 0 0 {name=l2016 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=CNaf model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=CNaf model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l2017 sig_type=std_logic lab=naf}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l2018 sig_type=std_logic lab=vss}
 T {gate C to vss, the N memory source} 740 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 450 0 0 {name=CPaf model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 450 0 0 {name=CPaf model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 420 0 0 {name=l2019 sig_type=std_logic lab=paf}
 C {devices/lab_pin.sym} 700 480 0 0 {name=l2020 sig_type=std_logic lab=vdd}
 T {gate C to vdd, the P memory source} 740 440 0 0 0.15 0.15 {}
@@ -352,11 +352,11 @@ C {devices/lab_pin.sym} 1020 720 0 0 {name=l2029 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l2030 sig_type=std_logic lab=lppaf}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l2031 sig_type=std_logic lab=lpb}
 C {devices/lab_pin.sym} 1020 750 0 0 {name=l2032 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CNbc model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CNbc model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 270 0 0 {name=l2033 sig_type=std_logic lab=nbc}
 C {devices/lab_pin.sym} 1400 330 0 0 {name=l2034 sig_type=std_logic lab=vss}
 T {gate C to vss, the N memory source} 1440 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 450 0 0 {name=CPbc model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 450 0 0 {name=CPbc model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 420 0 0 {name=l2035 sig_type=std_logic lab=pbc}
 C {devices/lab_pin.sym} 1400 480 0 0 {name=l2036 sig_type=std_logic lab=vdd}
 T {gate C to vdd, the P memory source} 1440 440 0 0 0.15 0.15 {}
@@ -378,11 +378,11 @@ C {devices/lab_pin.sym} 1720 720 0 0 {name=l2045 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 780 0 0 {name=l2046 sig_type=std_logic lab=lppbc}
 C {devices/lab_pin.sym} 1680 750 0 0 {name=l2047 sig_type=std_logic lab=lpb}
 C {devices/lab_pin.sym} 1720 750 0 0 {name=l2048 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CNbf model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CNbf model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l2049 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l2050 sig_type=std_logic lab=vss}
 T {gate C to vss, the N memory source} 2140 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 450 0 0 {name=CPbf model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 450 0 0 {name=CPbf model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 420 0 0 {name=l2051 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2100 480 0 0 {name=l2052 sig_type=std_logic lab=vdd}
 T {gate C to vdd, the P memory source} 2140 440 0 0 0.15 0.15 {}
@@ -428,3 +428,27 @@ C {devices/lab_pin.sym} 2720 330 0 0 {name=l2514 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2680 300 0 0 {name=l2515 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2720 300 0 0 {name=l2516 sig_type=std_logic lab=vss}
 T {N half of the P gate switch, conducts where gp is low at the cold corners} 2740 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 450 0 0 {name=TDac L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l2601 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l2602 sig_type=std_logic lab=pac}
+C {devices/lab_pin.sym} 580 450 0 0 {name=l2603 sig_type=std_logic lab=cab}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l2604 sig_type=std_logic lab=vss}
+T {half-size dummy of the N half} 640 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 450 0 0 {name=TDaf L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 420 0 0 {name=l2605 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 1320 480 0 0 {name=l2606 sig_type=std_logic lab=paf}
+C {devices/lab_pin.sym} 1280 450 0 0 {name=l2607 sig_type=std_logic lab=fab}
+C {devices/lab_pin.sym} 1320 450 0 0 {name=l2608 sig_type=std_logic lab=vss}
+T {half-size dummy of the N half} 1340 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 450 0 0 {name=TDbc L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 420 0 0 {name=l2609 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 2020 480 0 0 {name=l2610 sig_type=std_logic lab=pbc}
+C {devices/lab_pin.sym} 1980 450 0 0 {name=l2611 sig_type=std_logic lab=cbb}
+C {devices/lab_pin.sym} 2020 450 0 0 {name=l2612 sig_type=std_logic lab=vss}
+T {half-size dummy of the N half} 2040 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 450 0 0 {name=TDbf L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 420 0 0 {name=l2613 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2720 480 0 0 {name=l2614 sig_type=std_logic lab=pbf}
+C {devices/lab_pin.sym} 2680 450 0 0 {name=l2615 sig_type=std_logic lab=fbb}
+C {devices/lab_pin.sym} 2720 450 0 0 {name=l2616 sig_type=std_logic lab=vss}
+T {half-size dummy of the N half} 2740 440 0 0 0.15 0.15 {}
