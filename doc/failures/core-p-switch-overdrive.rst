@@ -22,8 +22,13 @@ three other cells then leaked about 0.1 nA each between gp and their held
 gates, which would move a held P gate by some 15 mV over a half period.
 The switch is back at 8 um in the vdd well, and an lvt NMOS of 4 um on the
 complementary gate signal is placed beside it. It conducts only where gp
-is low, and it is strongly off when open. The margin with -2 FS held is
-now 64 deg at ss_cold (58.4 deg worst case there, at +2 FS) and 63.7 deg
+is low, and it is strongly off when open. Without a dummy of its own the
+NMOS raised the integ gain error at tt from 1.53 % to 2.32 %: its overlap
+capacitance kicks the P gate by several millivolts at every turn-off, and
+the current that this moves follows the P transconductance, so the signal.
+A half-size lvt NMOS dummy on the opposite gate signal cancels the kick
+(1.71 %). With the dummy and the final storage
+capacitors the margin with -2 FS held is 58.8 deg at ss_cold and 80.8 deg
 at sf_cold.
 
 Run

@@ -4,10 +4,12 @@ Summing node swing against a supply-ratioed level
 What failed
 -----------
 With vbcg set by a replica of MCG whose source is held at vdd / 2, x sits
-within 15 mV of the reference with the pair at its quiescent current at
-every corner (0.85 to 0.95 V). With a state held on A coarse it does not:
-in the loop testbench x reads 0.830 V with -2 FS held at sf_cold and
-0.971 V with +2 FS held at ff_hot, and 0.884 to 0.921 V over +-2 FS at tt.
+within 15 mV of the reference with the pair at its quiescent current: 0.904 V
+at tt, 0.851 to 0.866 V at the 1.71 V corners and 0.951 V at ff_hot in full
+rate, within 1 mV of that in low power. With a state held on A coarse it
+moves further: in the loop testbench x reads 0.835 V with -2 FS held at
+sf_cold and 0.970 V with +2 FS held at ff_hot, and 0.885 to 0.921 V over
++-2 FS at tt.
 
 Cause
 -----
