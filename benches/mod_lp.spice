@@ -75,8 +75,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save bitclk bit ph_f vdd vsup#branch vmon1#branch vmon2#branch xdut.x1 xdut.x2
-* A 4 ns step let the retiming flip-flop of clkgen miss edges of ph_c in the
-* simulation (3 bitclk edges in 8 us at ss_cold, against 30 with 1 ns).
+* Same maximum step as mod_fr. At 4 ns the first own-gate toggle flip-flop
+* lost bitclk edges; see the failure note on the low-power clock stop.
 tran 1n $&tstop 0 1n
 rusage all > mod_usage.txt
 

@@ -28,13 +28,25 @@ edges before the flip-flop clock pins.
 Fix
 ---
 
-Not made yet. The phases must enter clkgen through buffers that restore fast
-edges before any flip-flop clock pin, and the toggle feedback should leave
-from Q through an inverter rather than from Q_N, to add hold margin. The
-low-power rows stand in the pending list until then. The post script refuses
-a record with the wrong number of bitclk edges, so the fault fails the rows
-instead of giving a density. ``mod_lp`` now uses a 1 ns step, as ``mod_fr``
-does.
+clkgen was redrawn from its own gates. ph_h and ph_c each pass a Schmitt
+trigger and an inverter, which give the two clock phases of a static
+master-slave flip-flop (pass gates with clocked keepers), and the toggle
+takes D from Q through an inverter.
+
+The first cut of that flip-flop still lost edges: a 48-clock cut of
+``mod_lp`` at sf_cold (1 ns step) gave 44 bitclk edges against 49, and the
+full deck at tt with a 4 ns step gave 16 against 305. The saved nodes showed
+the master node of the toggle falling from 1.7 V to 0.2 V at the clock edge.
+The slave node, which holds the old state, was written back into the master
+through the slave pass gate as it opened, because the master's output
+inverter was of minimum size and the slave keeper was as strong as it. The
+master's output inverter is now twice the size (W = 1.3 µm and 2 µm) and
+every keeper is at L = 0.3 µm, and the retime flip-flop drives sel through
+an inverter instead of hanging the inv_4-sized driver on its slave node.
+The same cut at sf_cold then gives 49 edges in 49 clocks, each 250 ns apart.
+
+The post script still refuses a record with the wrong number of bitclk
+edges.
 
 Run
 ---
@@ -43,4 +55,6 @@ Run
 step), ``signoff sim signoff/bundledelta.toml mod_lp`` at all five corners
 with a 1 ns step, copies of the ss_cold and sf_cold decks cut to 3 and 8 us
 with internal nodes saved, run directly in ngspice, and clkgen alone at
-sf_cold.
+sf_cold. For the redrawn clkgen, copies of ``mod_lp`` cut to 48 clocks
+(``--at settle=4 --at measure=20``) with the clkgen nodes saved, at sf_cold
+and tt, and ``mod_lp`` at tt.
