@@ -75,8 +75,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save bitclk bit ph_f vdd vsup#branch vmon1#branch vmon2#branch xdut.x1 xdut.x2
-* Same maximum step as mod_fr. At 4 ns the first own-gate toggle flip-flop
-* lost bitclk edges; see the failure note on the low-power clock stop.
+* Same maximum step as mod_fr. At 4 ns bitclk still lost one edge in 49
+* clocks at sf_cold with the redrawn clkgen, for a fifth less CPU time.
 tran 1n $&tstop 0 1n
 rusage all > mod_usage.txt
 

@@ -45,7 +45,9 @@ every keeper is at L = 0.3 µm, and the retime flip-flop drives sel through
 an inverter instead of hanging the inv_4-sized driver on its slave node.
 The same cut at sf_cold then gives 49 edges in 49 clocks, each 250 ns apart.
 
-The post script still refuses a record with the wrong number of bitclk
+With a 4 ns step the same cut still gave 48 edges in 49 clocks (one gap of
+375 ns) and took 319 s of CPU against 389 s, so ``mod_lp`` keeps its 1 ns
+step. The post script still refuses a record with the wrong number of bitclk
 edges.
 
 Run
