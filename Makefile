@@ -8,9 +8,9 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist run test unit signoff pending clean
+.PHONY: all netlist layout run test unit signoff pending clean
 
-all: netlist
+all: netlist layout
 
 # ---------------------------------------------------------------------------
 # Netlists from the schematics
@@ -20,6 +20,19 @@ netlist: $(NETLIST)
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc -n -s -q -x -o build/netlist --tcl 'set undo_type memory' $<
+	@test -s $@
+
+# ---------------------------------------------------------------------------
+# Drawn cells, Magic with the kit's device generators
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/si_core.mag build/layout/gga.mag
+
+layout: $(LAYOUT)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@
 
 # ---------------------------------------------------------------------------

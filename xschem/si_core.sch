@@ -62,9 +62,7 @@ C {devices/lab_pin.sym} 320 480 0 0 {name=l43 sig_type=std_logic lab=pac}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l44 sig_type=std_logic lab=ca}
 C {devices/lab_pin.sym} 320 450 0 0 {name=l45 sig_type=std_logic lab=vdd}
 T {half-size dummy} 340 440 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 150 900 0 0 {name=CWNac gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 150 890 0 0 {name=l70 sig_type=std_logic lab=nac}
-C {devices/parax_cap.sym} 200 900 0 0 {name=CWPac gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 200 890 0 0 {name=l71 sig_type=std_logic lab=pac}
 T {Pair af} 700 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MNaf L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -113,9 +111,7 @@ C {devices/lab_pin.sym} 1020 1020 0 0 {name=l124 sig_type=std_logic lab=vrp}
 C {devices/lab_pin.sym} 1020 1080 0 0 {name=l125 sig_type=std_logic lab=paf}
 C {devices/lab_pin.sym} 980 1050 0 0 {name=l126 sig_type=std_logic lab=cab}
 C {devices/lab_pin.sym} 1020 1050 0 0 {name=l127 sig_type=std_logic lab=vdd}
-C {devices/parax_cap.sym} 850 900 0 0 {name=CWNaf gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 850 890 0 0 {name=l128 sig_type=std_logic lab=naf}
-C {devices/parax_cap.sym} 900 900 0 0 {name=CWPaf gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 900 890 0 0 {name=l129 sig_type=std_logic lab=paf}
 T {Pair bc} 1400 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNbc L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -153,9 +149,7 @@ C {devices/lab_pin.sym} 1720 480 0 0 {name=l151 sig_type=std_logic lab=pbc}
 C {devices/lab_pin.sym} 1680 450 0 0 {name=l152 sig_type=std_logic lab=cb}
 C {devices/lab_pin.sym} 1720 450 0 0 {name=l153 sig_type=std_logic lab=vdd}
 T {half-size dummy} 1740 440 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 1550 900 0 0 {name=CWNbc gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 1550 890 0 0 {name=l178 sig_type=std_logic lab=nbc}
-C {devices/parax_cap.sym} 1600 900 0 0 {name=CWPbc gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 1600 890 0 0 {name=l179 sig_type=std_logic lab=pbc}
 T {Pair bf} 2100 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MNbf L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -204,9 +198,7 @@ C {devices/lab_pin.sym} 2420 1020 0 0 {name=l232 sig_type=std_logic lab=vrp}
 C {devices/lab_pin.sym} 2420 1080 0 0 {name=l233 sig_type=std_logic lab=pbf}
 C {devices/lab_pin.sym} 2380 1050 0 0 {name=l234 sig_type=std_logic lab=cbb}
 C {devices/lab_pin.sym} 2420 1050 0 0 {name=l235 sig_type=std_logic lab=vdd}
-C {devices/parax_cap.sym} 2250 900 0 0 {name=CWNbf gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 2250 890 0 0 {name=l236 sig_type=std_logic lab=nbf}
-C {devices/parax_cap.sym} 2300 900 0 0 {name=CWPbf gnd=vss value=2f m=1}
 C {devices/lab_pin.sym} 2300 890 0 0 {name=l237 sig_type=std_logic lab=pbf}
 T {Copy oa1} 0 1420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=QNCa1 L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
