@@ -97,21 +97,21 @@ set capacitors {
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
-# Rows from the top, each a list of units (device.index). The memory rows
-# interleave A with B and coarse with fine, with the 1:4 copies between
-# them and a dummy at each end.
+# Rows from the top, each with its well and the net that biases it and a
+# list of units (device.index). The memory rows interleave A with B and
+# coarse with fine, with the 1:4 copies between them and a dummy at each end.
 set rows {
-    {nwell {KPac.0 KPaf.0 KPbc.0 KPbf.0 RPaf.0 RPbf.0 SPac.0 DPac.0 SPaf.0
-            DPaf.0 SPbc.0 DPbc.0 SPbf.0 DPbf.0}}
-    {nwell {ZP.0 MPac.0 MPaf.0 MPbc.0 MPbf.0 QPCa1.0 QPFa1.0 QPCb1.0 QPFb1.0
-            MPbf.1 MPbc.1 MPaf.1 MPac.1 QPCa2.0 QPFa2.0 QPCb2.0 QPFb2.0
-            MPac.2 MPaf.2 MPbc.2 MPbf.2 ZP.1}}
-    {sub   {ZN.0 MNac.0 MNaf.0 MNbc.0 MNbf.0 QNCa1.0 QNFa1.0 QNCb1.0 QNFb1.0
-            MNbf.1 MNbc.1 MNaf.1 MNac.1 QNCa2.0 QNFa2.0 QNCb2.0 QNFb2.0
-            MNac.2 MNaf.2 MNbc.2 MNbf.2 ZN.1}}
-    {sub   {SNac.0 DNac.0 SNaf.0 DNaf.0 RNaf.0 SNbc.0 DNbc.0 SNbf.0 DNbf.0
-            RNbf.0 KNac.0 KNaf.0 KNbc.0 KNbf.0 TPac.0 TDac.0 TPaf.0 TDaf.0
-            TPbc.0 TDbc.0 TPbf.0 TDbf.0}}
+    {nwell:vdd {KPac.0 KPaf.0 KPbc.0 KPbf.0 RPaf.0 RPbf.0 SPac.0 DPac.0
+                SPaf.0 DPaf.0 SPbc.0 DPbc.0 SPbf.0 DPbf.0}}
+    {nwell:vdd {ZP.0 MPac.0 MPaf.0 MPbc.0 MPbf.0 QPCa1.0 QPFa1.0 QPCb1.0
+                QPFb1.0 MPbf.1 MPbc.1 MPaf.1 MPac.1 QPCa2.0 QPFa2.0 QPCb2.0
+                QPFb2.0 MPac.2 MPaf.2 MPbc.2 MPbf.2 ZP.1}}
+    {sub:vss   {ZN.0 MNac.0 MNaf.0 MNbc.0 MNbf.0 QNCa1.0 QNFa1.0 QNCb1.0
+                QNFb1.0 MNbf.1 MNbc.1 MNaf.1 MNac.1 QNCa2.0 QNFa2.0 QNCb2.0
+                QNFb2.0 MNac.2 MNaf.2 MNbc.2 MNbf.2 ZN.1}}
+    {sub:vss   {SNac.0 DNac.0 SNaf.0 DNaf.0 RNaf.0 SNbc.0 DNbc.0 SNbf.0
+                DNbf.0 RNbf.0 KNac.0 KNaf.0 KNbc.0 KNbf.0 TPac.0 TDac.0
+                TPaf.0 TDaf.0 TPbc.0 TDbc.0 TPbf.0 TDbf.0}}
 }
 set mimrows {
     {up   {CNac LNac CPac LPac CNaf LNaf CPaf LPaf}}
@@ -234,20 +234,24 @@ set r 0
 foreach row $rows {
     lassign $row well units
     if {$well ne $previous} {
-        if {$previous ne ""} {lappend groups [list $previous $group_top [expr {$y}]]}
-        set y [expr {$y - $ring_w - 3.0}]
+        if {$previous ne ""} {lappend groups [list $previous $group_top $y $group_right]}
+        set y [expr {$y - $ring_w - 3.6}]
         set group_top $y
+        set group_right 0
         set previous $well
     } else {
         # tap strip between rows of one group, for latch-up spacing
-        lappend straps [list $well [expr {$y + $row_gap - 0.2}] [expr {$y + $row_gap - 1.0}]]
+        lappend straps [list [llength $groups] [expr {$y + $row_gap - 0.2}] [expr {$y + $row_gap - 1.0}]]
         set y [expr {$y - 0.6}]
     }
 
-    # channel above: drains and sources; below: gates
+    # channel above: drains, sources and resistor tops; below: gates and
+    # resistor bottoms
     foreach unit $units {
         lassign [unit_nets $unit] even odd gate
-        add_track sd$r $even
+        if {![string match res* [lindex $dev([lindex [split $unit .] 0]) 0]]} {
+            add_track sd$r $even
+        }
         add_track sd$r $odd
         add_track g$r $gate
     }
@@ -267,15 +271,22 @@ foreach row $rows {
         lassign $dev($name) model w l nf uf
         set inst ${name}_$index
         box 0um 0um 0um 0um
-        magic::gencell sky130::sky130_fd_pr__$model $inst \
-            w [expr {$w / double($nf)}] l $l nf $uf guard 0 topc 0 botc 1
+        if {[string match res* $model]} {
+            # segment length for the total L, with the generator's loss per bend
+            set segment [expr {round(100 * ($l + 1.95 * ($nf - 1)) / $nf) / 100.0}]
+            magic::gencell sky130::sky130_fd_pr__$model $inst \
+                w $w l $segment nx $nf snake 1 guard 0
+        } else {
+            magic::gencell sky130::sky130_fd_pr__$model $inst \
+                w [expr {$w / double($nf)}] l $l nf $uf guard 0 topc 0 botc 1
+        }
         lassign [cellbox $inst] bx0 by0 bx1 by1
         moveto $inst $x 1000
         set height [expr {max($height, $by1 - $by0)}]
         lappend placed $unit $inst $x [expr {$bx1 - $bx0}]
         set x [expr {$x + $bx1 - $bx0 + $unit_gap}]
     }
-    set row_right($r) $x
+    set group_right [expr {max($group_right, $x)}]
     set y [expr {$y - $height}]
 
     # second pass: bottoms aligned, stripes and gate pads found
@@ -285,6 +296,21 @@ foreach row $rows {
         lassign [unit_nets $unit] even odd gate
         moveto $inst $ux $y
         lassign [cellbox $inst] bx0 by0 bx1 by1
+        if {[string match res* $model]} {
+            set ends [list [probe xpc $bx0 [expr {$by1 - 3}] $bx1 $by1] \
+                          [probe xpc $bx0 $by0 $bx1 [expr {$by0 + 3}]]]
+            foreach end $ends chan [list sd$r g$r] net [list $odd $gate] dir {up down} {
+                # mcon on an li tongue beyond the poly contact, never on it
+                lassign $end cx0 cy0 cx1 cy1
+                set cx [expr {($cx0 + $cx1) / 2.0}]
+                set cy [expr {$dir eq "up" ? $cy1 + 0.35 : $cy0 - 0.35}]
+                rect li $cx0 [expr {$dir eq "up" ? $cy1 - 0.1 : $cy0 + 0.1}] $cx1 [expr {$cy + ($dir eq "up" ? 0.25 : -0.25)}]
+                rect mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+                rect metal1 [expr {$cx - 0.13}] [expr {$cy - 0.2}] [expr {$cx + 0.13}] [expr {$cy + 0.2}]
+                lappend stubs [list $chan $net $cx $cy $dir]
+            }
+            continue
+        }
         lassign [probe metal1 $bx0 $by0 $bx1 $by1] mx0 my0 mx1 my1
         lassign [probe metal1 $bx0 [expr {$my1 - 0.06}] $bx1 [expr {$my1 - 0.04}]] sx0 - sx1
         set pitch [expr {($sx1 - $sx0 - 0.23) / $uf}]
@@ -312,24 +338,25 @@ foreach row $rows {
     set y [expr {$y - $row_gap}]
     incr r
 }
-lappend groups [list $previous $group_top $y]
-set devices_right [tcl::mathfunc::max {*}[lmap k [array names row_right] {set row_right($k)}]]
+lappend groups [list $previous $group_top $y $group_right]
 
 # ---------------------------------------------------------------------------
-# Guard rings, one around each well group
+# Guard rings, one around each well group, and tap strips between its rows
 # ---------------------------------------------------------------------------
 set rx0 [expr {$x_start - $ring_w - 1.0}]
-set rx1 [expr {$devices_right + 1.0}]
 set bridges {}
+set g 0
 foreach group $groups {
-    lassign $group well top bottom
+    lassign $group well top bottom right
+    lassign [split $well :] kind rail
+    set rx1 [expr {$right + 0.6}]
     set ry1 [expr {$top + $ring_w}]
     set ry0 [expr {$bottom - $ring_w}]
-    if {$well eq "nwell"} {
-        set diff nsd; set contact nsc; set rail vdd
+    if {$kind eq "nwell"} {
+        set diff nsd; set contact nsc
         rect nwell [expr {$rx0 - 0.4}] [expr {$ry0 - 0.4}] [expr {$rx1 + $ring_w + 0.4}] [expr {$ry1 + 0.4}]
     } else {
-        set diff psd; set contact psc; set rail vss
+        set diff psd; set contact psc
     }
     foreach {a0 b0 a1 b1} [list $rx0 $ry0 [expr {$rx1 + $ring_w}] [expr {$ry0 + $ring_w}] \
                                 $rx0 [expr {$ry1 - $ring_w}] [expr {$rx1 + $ring_w}] $ry1 \
@@ -350,14 +377,15 @@ foreach group $groups {
         rect mcon [expr {$a0 + 0.6}] [expr {$b0 + 1.1}] [expr {$a0 + 0.77}] [expr {$b1 - 1.1}]
     }
     foreach strap $straps {
-        lassign $strap strap_well b1 b0
-        if {$strap_well ne $well} continue
+        lassign $strap strap_group b1 b0
+        if {$strap_group != $g} continue
         rect $diff $rx0 $b0 [expr {$rx1 + $ring_w}] $b1
         rect li [expr {$rx0 + 0.1}] [expr {$b0 + 0.1}] [expr {$rx1 + $ring_w - 0.1}] [expr {$b1 - 0.1}]
         rect $contact [expr {$rx0 + 1.1}] [expr {$b0 + 0.3}] [expr {$rx1 - 0.1}] [expr {$b0 + 0.47}]
     }
     lappend bridges [list $rail [expr {$rx0 + 0.5}] [expr {$ry0 + 0.5}]]
     lappend bridges [list $rail [expr {$rx0 + 0.5}] [expr {$ry1 - 0.5}]]
+    incr g
 }
 
 # ---------------------------------------------------------------------------
