@@ -11,11 +11,12 @@ still passes, with 56.7 deg at tt as its worst corner.
 
 Cause
 -----
-The extraction puts about 90 fF of wiring on x inside si_core, mostly
-coupling to vss and vdd between the drain and source stripes and stubs of
-the memory rows and along the x tracks, where the schematic carried 10 fF
-of estimated wiring for x. The switch rows and spines add wiring to gn
-and gp as well.
+The extraction puts 98 fF of wiring on x inside si_core, mostly coupling
+to vss and vdd between the drain and source stripes and stubs of the memory
+rows and along the x tracks, and 53 fF more inside the gga, where the
+schematic carried 10 fF of estimated wiring for x. gn and gp carry 106 and
+120 fF across the two cells, most of it in the gga around the level-shift
+MIM and in the long switch-row tracks of si_core.
 
 Fix
 ---
