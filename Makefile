@@ -40,19 +40,19 @@ build/layout/%.mag: layout/%.tcl
 # ---------------------------------------------------------------------------
 # signoff sim exits non-zero while a row of mod_fr has no figure yet (the
 # model's agreement), so the job judges the run by the figures it printed.
-run: netlist
+run: all
 	-signoff sim $(CONFIG) mod_fr --corner tt --out build/run
 	@log=build/run/spec/mod_fr/tt/run.log; \
 	    grep -E '^(dens_|state_max_fs|power_mw|ready_cycles)' $$log || \
 	    { echo "make run: mod_fr printed no figures, see $$log" >&2; exit 1; }
 
-test: netlist unit signoff
+test: all unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
 # Every configuration, whole; OPEN (all failures pending) passes, FAIL and ERROR stop
-signoff: netlist pending
+signoff: all pending
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    start=$$(date +%s); \
@@ -72,15 +72,15 @@ clean:
 # ---------------------------------------------------------------------------
 .PHONY: record-finepair record-testpin record-cpu
 
-record-finepair: netlist
+record-finepair: all
 	@mkdir -p build/record
 	signoff sim $(CONFIG) record_finepair --corner tt --out build/record/finepair | tee build/record/finepair.log
 
-record-testpin: netlist
+record-testpin: all
 	@mkdir -p build/record
 	signoff sim $(CONFIG) mod_fr --corner tt --at testpin=0 --out build/record/testpin | tee build/record/testpin.log
 	signoff sim $(CONFIG) mod_fr --corner tt --out build/record/testpin1 | tee build/record/testpin1.log
 
-record-cpu: netlist
+record-cpu: all
 	@mkdir -p build/record
 	signoff sim $(CONFIG) mod_fr mod_lp --corner tt --out build/record/cpu | tee build/record/cpu.log
