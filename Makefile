@@ -70,7 +70,7 @@ clean:
 # ---------------------------------------------------------------------------
 # Records outside CI, results in doc/records.rst
 # ---------------------------------------------------------------------------
-.PHONY: record-finepair record-testpin record-cpu
+.PHONY: record-finepair record-testpin record-cpu record-crossings
 
 record-finepair: all
 	@mkdir -p build/record
@@ -84,3 +84,15 @@ record-testpin: all
 record-cpu: all
 	@mkdir -p build/record
 	signoff sim $(CONFIG) mod_fr mod_lp --corner tt --out build/record/cpu | tee build/record/cpu.log
+
+# Each block's shortest bench at the six corner crossings, two runs at a time
+CROSSINGS       := ss_cold_hv ff_hot_lv ss_hot ff_cold ff_rc_high ss_rc_low
+CROSSING_BENCHES := blocks loop clkgen bias_vbcg
+
+record-crossings: all
+	@mkdir -p build/record/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P 2 -I{} sh -c \
+	    'signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner {} \
+	        --out build/record/crossings/{} > build/record/crossings/{}.log 2>&1; \
+	     echo "crossing {}: exit $$?"'
+	tclsh scripts/crossings_table.tcl build/record/crossings $(CROSSINGS)
