@@ -130,4 +130,96 @@ that covers it. A cover marked *pending* belongs to a part that is not built yet
      - Serious
      - mod_fr and mod_lp are to run with the extracted si_core in both integrators, held to the same density
        and state limits and labelled as extracted.
-     - *pending*: comes with the drawn si_core (``mod_extracted``).
+     - si_core and gga are drawn (``signoff/si_core.toml``: DRC, LVS, and core_loop on the extracted cells). The
+       modulator benches still run the schematic core; *pending* as ``mod_extracted`` with the extracted figures.
+
+2 Review of the first circuit
+=============================
+
+The landed first circuit was read as at a design review, and three short benches were run on its committed
+netlists (blocks at ss_cold, integ at tt, loop at fs_cold). Each finding below gives the failing case, the
+fix now in the design and the bench, record or test that shows it. Figures before the fix are from those
+runs; figures after are from ``signoff sim`` of the schematic at the corner named, unless the cover says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - integ at tt: the stored current creeps from -44.5 to -49.99 uA through the fine sub-phase while the gga
+       bias gates nb, ibg and vbcg recover from the kick of each sub-phase start (settle_error 0.208 %).
+     - Serious
+     - Each gga filters its own ibg, nb and vbcg (150 kOhm and 1 pF, 150 kOhm and 1 pF, 100 kOhm and a
+       0.8 pF MIM), and MSX and MNS are cascoded (MSC, MNC, with MNE on the reference). settle_error at tt
+       fell to 0.048 %.
+     - integ (settle_error at every corner).
+   * - C2
+     - The 16:1 and 4:1 gga mirrors multiply the noise of the gn sink and the x source below their poles, an
+       estimated 60 to 70 nA rms per sample from gga1 against 25 nA budgeted.
+     - Serious
+     - The same filters take the mirrors' share from 108 to 9.6 nA (MND) and from 54 to 4.9 nA (MBM). The
+       channel noise of MNS and MSX themselves still leaves gga1 at about 78 nA, so the budget is not met.
+     - noise bench (an estimate from .noise, both modes); open until the model takes the noise per clock.
+   * - C3
+     - blocks at ss_cold, x1 at 0.9 V: +-40 uA delivers +25.9 and -30.8 uA (gain 0.708), because ri leaves
+       0.1 to 0.2 V for the cascodes.
+     - Serious
+     - Not fixed. With the summing nodes moved by C7, ss_cold gives +38.4 and -40.1 uA. Separate cascode
+       biases from the input stage's own currents met ss_cold in a sweep with ideal biases but left 2.7 %
+       at tt and 22 % at ff_hot, because the PMOS fold mirror's threshold moves by 0.2 V over the corners.
+     - blocks (input_gain_error_pct at every corner, held to 1 % by a goal); *pending*.
+   * - C4
+     - loop at fs_cold, +2 FS held: gn stops 24 mV under hn, MCG leaves saturation and the loop gain starts at
+       -16 dB, because MSR ran at 0.92 V of Vds against 0.49 V in MSER.
+     - Serious
+     - MSER and MSR are lvt and MSR's drain sits one lvt PMOS diode (MSF) below vgh, which gives MSR 0.2 to
+       0.35 V of Vds. The limit starts near 2.4 to 2.5 FS at fs_cold and ff_hot and beyond 2.6 FS elsewhere.
+     - loop (held +-2 FS in the rows, +-2.5 FS printed as lf_gain_*_db).
+   * - C5
+     - integ ran full rate only, and loop_post stopped at the first failing case, so phase_margin_lp had no
+       value at ff_hot and fs_cold.
+     - Serious
+     - integ runs a low-power case (10 uA full scale, 48/48/20 ns phases) and prints its own figures; loop_post
+       prints every case, and a case without a margin leaves only its own row without a figure.
+     - integ (``*_lp_*`` figures), loop, tests/loop_post.test.
+   * - C6
+     - The N memory gate capacitors were tied to vdd and the P ones to vss, so held currents followed supply
+       steps.
+     - Serious
+     - Every storage capacitor is a MIM to its own device's source rail. A 20 mV step on vdd during a hold
+       moved the held current by 20.2 uA before and by 0.76 uA after, at tt.
+     - integ (hold_supply_ua).
+   * - C7
+     - vbcg was an NMOS diode voltage, so x sat at 1.15 V (ss_cold), 1.13 V (sf_cold) and 0.70 V (ff_hot).
+     - Serious
+     - bias holds a replica of MCG at vdd/2 (a pair of equal poly resistors) with a PMOS-input amplifier, all
+       biased from iref. With zero held, x now sits at 0.904 (tt), 0.858 (ss_cold), 0.851 (sf_cold), 0.866
+       (fs_cold) and 0.951 V (ff_hot). x still moves about 40 mV over +-2 FS held, so it leaves the window near
+       full scale at sf_cold and ff_hot.
+     - bias_vbcg (replica loop margin at every corner, held by goals), startup rows of mod_fr and mod_lp.
+   * - C8
+     - clkgen's toggle flip-flop passed a second toggle on the slow fall of ph_h in low power at the cold
+       corners, and bitclk lost edges.
+     - Serious
+     - ph_h and ph_c pass a Schmitt trigger and an inverter before any flip-flop, the flip-flops are static
+       master-slave gates of the project's own with the toggle fed from Q through an inverter, and every gate
+       is one multi-finger device a side (194 MOSFETs down to 112). A 48-clock mod_lp cut at sf_cold gave 49
+       bitclk edges in 49 (44 before).
+     - clkgen bench (edge counts), mod_lp at every corner.
+   * - C9
+     - integ_post passed with the A halves skipped, loop_post had no record that never crosses 0 dB and no test
+       of its main, finepair_post always started at 0.
+     - Minor
+     - Each case added.
+     - tests/integ_post.test, tests/loop_post.test, tests/finepair_post.test.
+
+The smaller findings were mended as well: ``make run`` judges the figures that mod_fr printed instead of the
+exit code of ``signoff sim``, the README names ``make unit`` as the quick test, the comment in mod_lp gives the
+reason for its 1 ns step, the failure note on offset mismatch gives the fix, and this table cites the records by title
+and section. The CI cost is still open (``ci_two_cores`` in the pending list).
