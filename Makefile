@@ -42,7 +42,7 @@ build/layout/%.mag: layout/%.tcl
 # model's agreement), so the job judges the run by the figures it printed.
 run: all
 	-signoff sim $(CONFIG) mod_fr --corner tt --out build/run
-	@log=build/run/spec/mod_fr/tt/run.log; \
+	@log=build/run/spec/mod_fr/tt/post.log; \
 	    grep -E '^(dens_|state_max_fs|power_mw|ready_cycles)' $$log || \
 	    { echo "make run: mod_fr printed no figures, see $$log" >&2; exit 1; }
 
