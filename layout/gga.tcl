@@ -59,25 +59,29 @@ set capacitors {
 # clamp replica MSR sits beside MSER and the pair replica MRN beside the
 # gn cascode it copies.
 set rows {
-    {nwell:vdd {MSX.0 MSC.0 MSX.1 MBD.0 MPR.0 MBM.0 MBC.0 MLM.0 MPB.0 CPC.0
-                SGP.0}}
+    {nwell:vdd {SGP.0 MSX.0 MSC.0 MSX.1 MBD.0 MPR.0 MBM.0 MBC.0 MLM.0 MPB.0
+                CPC.0}}
     {nwell:vdd {MRP.0 CIB.0 CRN.0}}
     {nwell:x   {MCG.0}}
     {nwell:vgh {MSF.0}}
-    {sub:vss   {MNS.0 MNC.0 MNS.1 MRN.0 MSER.0 MSR.0 MHN.0 MND.0 MNE.0 MNB.0
-                MNP.0 SGN.0}}
+    {sub:vss   {SGN.0 MNS.0 MNC.0 MNS.1 MRN.0 MSER.0 MSR.0 MHN.0 MND.0 MNE.0
+                MNB.0 MNP.0}}
     {sub:vss   {CNB.0 CRP.0 CNC.0}}
     {sub:vss   {RVB.0 RIB.0 RNB.0}}
 }
 set mimrows {
-    {up {CVB CLS}}
+    {up {CLS CVB}}
 }
 
 set ports {x gn gp vrn vrp park parkb vbcg ibg vdd vss}
 
-# Spines from the left
-set spines {vss vdd x gn gp vrn vrp m sx sn vgh dr hn vbf ibf nbf nb vnc vpc
-            snd ibg vbcg park parkb}
+# Spines from the left, - an empty slot. x, gn and gp sit next to the rows,
+# apart from each other, to keep their tracks short.
+set spines {vss vdd vrn vrp m sx sn vgh dr hn vbf ibf nbf nb vnc vpc snd ibg
+            vbcg park parkb gp - gn - x}
+
+# Quiet nets, given extra space from their neighbours
+set spaced {x gn gp}
 
 # ---------------------------------------------------------------------------
 # Geometry (um)
@@ -89,6 +93,7 @@ set spine_pitch 1.2
 set spine_w     0.4
 set ring_w      1.0
 set row_gap     1.6
+set quiet_gap   1.2
 
 set cell gga
 set outdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -153,7 +158,9 @@ foreach {name w l top bottom} $capacitors {
 set spine_x {}
 set i 0
 foreach net $spines {
-    dict set spine_x $net [expr {0.6 + $i * $spine_pitch}]
+    if {$net ne "-"} {
+        dict set spine_x $net [expr {0.6 + $i * $spine_pitch}]
+    }
     incr i
 }
 set x_start [expr {[llength $spines] * $spine_pitch + 3.0}]
@@ -171,6 +178,29 @@ proc add_track {chan net} {
     global tracks
     if {![info exists tracks($chan)]} {set tracks($chan) {}}
     if {$net ni $tracks($chan)} {lappend tracks($chan) $net}
+}
+
+# tracks of a channel downwards from top; returns the last one's y. The
+# spaced nets go nearest the devices, so their stubs stay short and the
+# other stubs only cross them.
+proc place_tracks {chan top near} {
+    global tracks track_y track_pitch quiet_gap spaced
+    set quiet [lmap net $tracks($chan) {expr {$net in $spaced ? $net : [continue]}}]
+    set other [lmap net $tracks($chan) {expr {$net in $spaced ? [continue] : $net}}]
+    set tracks($chan) [expr {$near eq "below" ? [concat $other $quiet] : [concat $quiet $other]}]
+    set y $top
+    set previous ""
+    foreach net $tracks($chan) {
+        if {$previous ne ""} {
+            set y [expr {$y - $track_pitch}]
+            if {$net in $spaced || $previous in $spaced} {
+                set y [expr {$y - $quiet_gap}]
+            }
+        }
+        set track_y($chan,$net) $y
+        set previous $net
+    }
+    return $y
 }
 
 # ---------------------------------------------------------------------------
@@ -208,12 +238,7 @@ foreach row $rows {
         add_track sd$r $odd
         add_track g$r $gate
     }
-    set i 0
-    foreach net $tracks(sd$r) {
-        set track_y(sd$r,$net) [expr {$y - 0.4 - $i * $track_pitch}]
-        incr i
-    }
-    set y [expr {$y - 0.4 - $i * $track_pitch - 0.2}]
+    set y [expr {[place_tracks sd$r [expr {$y - 0.4}] below] - $track_pitch - 0.2}]
 
     # first pass: generate and measure
     set x $x_start
@@ -281,13 +306,7 @@ foreach row $rows {
         lappend stubs [list g$r $gate $gx $gy0 down]
     }
 
-    set y [expr {$y - 0.6}]
-    set i 0
-    foreach net $tracks(g$r) {
-        set track_y(g$r,$net) [expr {$y - $i * $track_pitch}]
-        incr i
-    }
-    set y [expr {$y - ($i - 1) * $track_pitch - 0.4}]
+    set y [expr {[place_tracks g$r [expr {$y - 0.6}] above] - 0.4}]
     set y [expr {$y - $row_gap}]
     incr r
 }
@@ -355,12 +374,7 @@ foreach mimrow $mimrows {
         add_track $chan $bottom
     }
     if {$side eq "up"} {
-        set i 0
-        foreach net $tracks($chan) {
-            set track_y($chan,$net) [expr {$y - $i * $track_pitch}]
-            incr i
-        }
-        set y [expr {$y - ($i - 1) * $track_pitch - 1.5}]
+        set y [expr {[place_tracks $chan $y below] - 1.5}]
     }
 
     set x $x_start
@@ -401,13 +415,7 @@ foreach mimrow $mimrows {
     }
     set y [expr {$y - $height}]
     if {$side eq "down"} {
-        set y [expr {$y - 1.5}]
-        set i 0
-        foreach net $tracks($chan) {
-            set track_y($chan,$net) [expr {$y - $i * $track_pitch}]
-            incr i
-        }
-        set y [expr {$y - ($i - 1) * $track_pitch}]
+        set y [place_tracks $chan [expr {$y - 1.5}] above]
     }
     set y [expr {$y - 3.0}]
     incr r

@@ -101,17 +101,17 @@ set capacitors {
 # list of units (device.index). The memory rows interleave A with B and
 # coarse with fine, with the 1:4 copies between them and a dummy at each end.
 set rows {
-    {nwell:vdd {KPac.0 KPaf.0 KPbc.0 KPbf.0 RPaf.0 RPbf.0 SPac.0 DPac.0
-                SPaf.0 DPaf.0 SPbc.0 DPbc.0 SPbf.0 DPbf.0}}
+    {nwell:vdd {SPac.0 DPac.0 SPaf.0 DPaf.0 SPbc.0 DPbc.0 SPbf.0 DPbf.0
+                RPaf.0 RPbf.0 KPac.0 KPaf.0 KPbc.0 KPbf.0}}
     {nwell:vdd {ZP.0 MPac.0 MPaf.0 MPbc.0 MPbf.0 QPCa1.0 QPFa1.0 QPCb1.0
                 QPFb1.0 MPbf.1 MPbc.1 MPaf.1 MPac.1 QPCa2.0 QPFa2.0 QPCb2.0
                 QPFb2.0 MPac.2 MPaf.2 MPbc.2 MPbf.2 ZP.1}}
     {sub:vss   {ZN.0 MNac.0 MNaf.0 MNbc.0 MNbf.0 QNCa1.0 QNFa1.0 QNCb1.0
                 QNFb1.0 MNbf.1 MNbc.1 MNaf.1 MNac.1 QNCa2.0 QNFa2.0 QNCb2.0
                 QNFb2.0 MNac.2 MNaf.2 MNbc.2 MNbf.2 ZN.1}}
-    {sub:vss   {SNac.0 DNac.0 SNaf.0 DNaf.0 RNaf.0 SNbc.0 DNbc.0 SNbf.0
-                DNbf.0 RNbf.0 KNac.0 KNaf.0 KNbc.0 KNbf.0 TPac.0 TDac.0
-                TPaf.0 TDaf.0 TPbc.0 TDbc.0 TPbf.0 TDbf.0}}
+    {sub:vss   {TPac.0 TDac.0 TPaf.0 TDaf.0 TPbc.0 TDbc.0 TPbf.0 TDbf.0
+                SNac.0 DNac.0 SNaf.0 DNaf.0 SNbc.0 DNbc.0 SNbf.0 DNbf.0
+                RNaf.0 RNbf.0 KNac.0 KNaf.0 KNbc.0 KNbf.0}}
 }
 set mimrows {
     {up   {CNac LNac CPac LPac CNaf LNaf CPaf LPaf}}
@@ -121,10 +121,18 @@ set mimrows {
 set ports {x gn gp vrn vrp ca cab fa fab cb cbb fb fbb oa1 oa2 ob1 ob2 lp lpb
            vdd vss}
 
-# Spines from the left; x sits apart from the clock spines
-set spines {vss vdd x gn gp vrn vrp oa1 oa2 ob1 ob2 nac naf nbc nbf pac paf
-            pbc pbf lpnac lpnaf lpnbc lpnbf lppac lppaf lppbc lppbf
-            ca cab fa fab cb cbb fb fbb lp lpb}
+# Spines from the left. A rail# entry is a shield of that rail between
+# two storage gates, and - an empty slot. x has no slot here because it is
+# taken out at the middle of the memory rows.
+set spines {vss vdd ca cab fa fab cb cbb fb fbb lp lpb vrn vrp oa1 oa2 ob1 ob2
+            lpnac lpnaf lpnbc lpnbf lppac lppaf lppbc lppbf
+            vss# nac vss# naf vss# nbc vss# nbf vss# vdd# pac vdd# paf vdd#
+            pbc vdd# pbf vdd# - gp - - gn}
+
+# Quiet nets: storage gates get a rail of their own supply on each side,
+# and x, gn and gp get extra space from their neighbours
+set rail {nac vss naf vss nbc vss nbf vss pac vdd paf vdd pbc vdd pbf vdd}
+set spaced {x gn gp}
 
 # ---------------------------------------------------------------------------
 # Geometry (um)
@@ -136,6 +144,7 @@ set spine_pitch 1.2
 set spine_w     0.4
 set ring_w      1.0
 set row_gap     1.6
+set quiet_gap   1.2
 
 set cell si_core
 set outdir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -198,9 +207,15 @@ foreach {name w l top bottom} $capacitors {
     set cap($name) [list $w $l $top $bottom]
 }
 set spine_x {}
+set shields {}
 set i 0
 foreach net $spines {
-    dict set spine_x $net [expr {0.6 + $i * $spine_pitch}]
+    set sx [expr {0.6 + $i * $spine_pitch}]
+    if {[string match *# $net]} {
+        lappend shields [string trimright $net #] $sx $i
+    } elseif {$net ne "-"} {
+        dict set spine_x $net $sx
+    }
     incr i
 }
 set x_start [expr {[llength $spines] * $spine_pitch + 3.0}]
@@ -218,6 +233,48 @@ proc add_track {chan net} {
     global tracks
     if {![info exists tracks($chan)]} {set tracks($chan) {}}
     if {$net ni $tracks($chan)} {lappend tracks($chan) $net}
+}
+
+# a rail track on each side of every storage gate of a channel
+proc shield_tracks {chan} {
+    global tracks rail
+    set out {}
+    foreach net $tracks($chan) {
+        if {[dict exists $rail $net]} {
+            set supply [dict get $rail $net]
+            if {[lindex [split [lindex $out end] #] 0] ne $supply} {
+                lappend out $supply#[llength $out]
+            }
+            lappend out $net $supply#[expr {[llength $out] + 1}]
+        } else {
+            lappend out $net
+        }
+    }
+    set tracks($chan) $out
+}
+
+# tracks of a channel downwards from top; returns the last one's y. The
+# spaced nets go nearest the devices, so their stubs stay short and the
+# other stubs only cross them.
+proc place_tracks {chan top near} {
+    global tracks track_y track_pitch quiet_gap spaced
+    shield_tracks $chan
+    set quiet [lmap net $tracks($chan) {expr {$net in $spaced ? $net : [continue]}}]
+    set other [lmap net $tracks($chan) {expr {$net in $spaced ? [continue] : $net}}]
+    set tracks($chan) [expr {$near eq "below" ? [concat $other $quiet] : [concat $quiet $other]}]
+    set y $top
+    set previous ""
+    foreach net $tracks($chan) {
+        if {$previous ne ""} {
+            set y [expr {$y - $track_pitch}]
+            if {$net in $spaced || $previous in $spaced} {
+                set y [expr {$y - $quiet_gap}]
+            }
+        }
+        set track_y($chan,$net) $y
+        set previous $net
+    }
+    return $y
 }
 
 # ---------------------------------------------------------------------------
@@ -255,12 +312,7 @@ foreach row $rows {
         add_track sd$r $odd
         add_track g$r $gate
     }
-    set i 0
-    foreach net $tracks(sd$r) {
-        set track_y(sd$r,$net) [expr {$y - 0.4 - $i * $track_pitch}]
-        incr i
-    }
-    set y [expr {$y - 0.4 - $i * $track_pitch - 0.2}]
+    set y [expr {[place_tracks sd$r [expr {$y - 0.4}] below] - $track_pitch - 0.2}]
 
     # first pass: generate and measure
     set x $x_start
@@ -328,13 +380,7 @@ foreach row $rows {
         lappend stubs [list g$r $gate $gx $gy0 down]
     }
 
-    set y [expr {$y - 0.6}]
-    set i 0
-    foreach net $tracks(g$r) {
-        set track_y(g$r,$net) [expr {$y - $i * $track_pitch}]
-        incr i
-    }
-    set y [expr {$y - ($i - 1) * $track_pitch - 0.4}]
+    set y [expr {[place_tracks g$r [expr {$y - 0.6}] above] - 0.4}]
     set y [expr {$y - $row_gap}]
     incr r
 }
@@ -402,12 +448,7 @@ foreach mimrow $mimrows {
         add_track $chan $bottom
     }
     if {$side eq "up"} {
-        set i 0
-        foreach net $tracks($chan) {
-            set track_y($chan,$net) [expr {$y - $i * $track_pitch}]
-            incr i
-        }
-        set y [expr {$y - ($i - 1) * $track_pitch - 1.5}]
+        set y [expr {[place_tracks $chan $y below] - 1.5}]
     }
 
     set x $x_start
@@ -448,13 +489,7 @@ foreach mimrow $mimrows {
     }
     set y [expr {$y - $height}]
     if {$side eq "down"} {
-        set y [expr {$y - 1.5}]
-        set i 0
-        foreach net $tracks($chan) {
-            set track_y($chan,$net) [expr {$y - $i * $track_pitch}]
-            incr i
-        }
-        set y [expr {$y - ($i - 1) * $track_pitch}]
+        set y [place_tracks $chan [expr {$y - 1.5}] above]
     }
     set y [expr {$y - 3.0}]
     incr r
@@ -487,20 +522,45 @@ foreach stub $stubs {
     } else {
         via2 $sx $ty
     }
-    set end [expr {$sx + 0.3}]
-    if {![info exists track_end($chan,$net)] || $track_end($chan,$net) < $end} {
-        set track_end($chan,$net) $end
+    if {![info exists track_end($chan,$net)]} {
+        set track_begin($chan,$net) [expr {$sx - 0.3}]
+        set track_end($chan,$net) [expr {$sx + 0.3}]
     }
+    set track_begin($chan,$net) [expr {min($track_begin($chan,$net), $sx - 0.3)}]
+    set track_end($chan,$net) [expr {max($track_end($chan,$net), $sx + 0.3)}]
 }
 
 # ---------------------------------------------------------------------------
 # Tracks to the spines
 # ---------------------------------------------------------------------------
-foreach key [array names track_end] {
+# x is taken out at the middle of the P memory row and drops straight to
+# the N memory row, so its tracks end at the outer drains
+lassign [list $track_begin(sd1,x) $track_end(sd1,x)] x0 x1
+dict set spine_x x [expr {round(($x0 + $x1) / 2.0 / 0.01) * 0.01}]
+
+foreach key [array names track_y] {
     lassign [split $key ,] chan net
     set ty $track_y($key)
-    set sx [dict get $spine_x $net]
-    rect metal2 [expr {$sx - 0.3}] [expr {$ty - $h}] $track_end($key) [expr {$ty + $h}]
+    if {[string match *#* $net]} {
+        set net [lindex [split $net #] 0]
+        set sx [dict get $spine_x $net]
+        set i [lsearch $tracks($chan) [lindex [split $key ,] 1]]
+        set x1 {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            set neighbour $chan,[lindex $tracks($chan) $j]
+            if {[info exists track_end($neighbour)]} {lappend x1 $track_end($neighbour)}
+        }
+        if {$x1 eq ""} continue
+        set x0 [expr {$sx - 0.3}]
+        set x1 [tcl::mathfunc::max {*}$x1]
+    } elseif {[info exists track_end($key)]} {
+        set sx [dict get $spine_x $net]
+        set x0 [expr {min($sx - 0.3, $track_begin($key))}]
+        set x1 [expr {max($sx + 0.3, $track_end($key))}]
+    } else {
+        continue
+    }
+    rect metal2 $x0 [expr {$ty - $h}] $x1 [expr {$ty + $h}]
     via2 $sx $ty
     lappend spine_y($net) $ty
 }
@@ -512,6 +572,32 @@ foreach bridge $bridges {
     via2 $sx $by
     lappend spine_y($net) $by
 }
+
+# shields between the storage gate spines, as long as their neighbours and
+# tied to every rail track they cross
+foreach {net sx i} $shields {
+    set ys {}
+    foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+        set neighbour [lindex $spines $j]
+        if {[info exists spine_y($neighbour)]} {lappend ys {*}$spine_y($neighbour)}
+    }
+    if {$ys eq ""} continue
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.6}]
+    set taps [lmap y $spine_y($net) {expr {$y >= $y0 && $y <= $y1 ? $y : [continue]}}]
+    if {$taps eq ""} {
+        set nearest [lindex [lsort -real -command {apply {{a b} {
+            upvar y0 y0 y1 y1
+            expr {min(abs($a - $y0), abs($a - $y1)) - min(abs($b - $y0), abs($b - $y1)) < 0 ? -1 : 1}
+        }}} $spine_y($net)] 0]
+        set taps [list $nearest]
+        set y0 [expr {min($y0, $nearest - 0.6)}]
+        set y1 [expr {max($y1, $nearest + 0.6)}]
+    }
+    rect metal3 [expr {$sx - $spine_w / 2}] $y0 [expr {$sx + $spine_w / 2}] $y1
+    foreach y $taps {via2 $sx $y}
+}
+
 foreach net [array names spine_y] {
     set sx [dict get $spine_x $net]
     set y0 [tcl::mathfunc::min {*}$spine_y($net)]
