@@ -20,11 +20,25 @@ MIM and in the long switch-row tracks of si_core.
 
 Fix
 ---
-Not yet fixed. Shorter x tracks (x taken out at the middle of each memory
-row), MIMs over the devices to shorten the spines, and gn and gp tracks kept
-to the switch rows are the next steps.
+x is now taken out at the middle of the P memory row and drops straight to
+the N memory row, so its tracks end at the outer drains and cross no spine.
+In every channel x, gn and gp lie nearest the devices, with 1.2 um more
+space to their neighbours, so their stubs are short and other stubs only
+cross them. The switch rows start with the gn and gp switches, and the gn
+and gp spines sit next to the rows. In the gga, x, gn and gp have the
+spines next to the rows, and CLS comes first in its MIM row.
+
+The wiring on x falls from 151 to 88 fF (50 fF in si_core, 38 fF in the
+gga), on gn from 106 to 67 fF and on gp from 121 to 78 fF. About 25 fF of
+what remains on x in si_core is the metal1 of the drain stripes beside the
+source stripes inside the generated devices. 26 fF of gn to gp is the CLS
+cell's own fringe, in parallel with CLS. The loop bench at tt, extracted
+core, now gives 55.74 deg full rate (crossover 138 MHz) and 69.64 deg low
+power. core_loop gives 59.66 deg at tt, its worst corner, against 56.72 deg
+before.
 
 Run
 ---
 signoff sim of the loop bench at tt, extracted core (capacitance only)
-against the schematic.
+against the schematic. signoff run of the si_core configuration for
+core_loop.

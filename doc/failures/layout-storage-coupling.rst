@@ -19,12 +19,17 @@ the held gate of its neighbour, and the P gates follow the far rail.
 
 Fix
 ---
-Not yet fixed. Each storage spine and MIM track needs its own rail beside
-it (vss between the N gates, vdd between the P gates), and the spines should
-end at the rows they serve.
+Every storage gate spine now has a shield spine of its own source rail on
+each side (vss for the N gates, vdd for the P gates), tied to each rail
+track it crosses. In the channels, each gate track has a rail track on
+each side. The largest coupling between gates of different pairs falls
+from 21 fF to 2.7 fF (pac to paf), and nbc to nbf from 18 fF to 1.8 fF.
+The total on each gate stays near 100 to 125 fF, because the coupling
+moved to the gate's own rail, and most of the rest is the fringe of the
+MIM cells themselves (about 29 fF from nac to lpnac in LNac).
 
 Run
 ---
 signoff sim of the integ bench at tt, extracted core (capacitance only),
 full-rate figures read from its waveform after the time-out, against the
-schematic run.
+schematic run. Wiring figures from signoff extract of si_core.
