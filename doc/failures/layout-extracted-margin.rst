@@ -32,13 +32,34 @@ The wiring on x falls from 151 to 88 fF (50 fF in si_core, 38 fF in the
 gga), on gn from 106 to 67 fF and on gp from 121 to 78 fF. About 25 fF of
 what remains on x in si_core is the metal1 of the drain stripes beside the
 source stripes inside the generated devices. 26 fF of gn to gp is the CLS
-cell's own fringe, in parallel with CLS. The loop bench at tt, extracted
-core, now gives 55.74 deg full rate (crossover 138 MHz) and 69.64 deg low
-power. core_loop gives 59.66 deg at tt, its worst corner, against 56.72 deg
-before.
+cell's own fringe, in parallel with CLS. core_loop gives 59.66 deg at tt,
+its worst corner, against 56.72 deg before.
+
+The loop bench of the modulator configuration gives the following margins
+(deg) with the redrawn core.
+
+=======  ===============  ===============  ===============  ===============
+Corner   pm_fr schematic  pm_fr extracted  pm_lp schematic  pm_lp extracted
+=======  ===============  ===============  ===============  ===============
+tt       58.37            55.74            75.06            69.64
+ss_cold  58.74            59.33            79.70            74.35
+ff_hot   56.07            52.19            not measured     not measured
+sf_cold  65.14            64.41            78.36            75.52
+fs_cold  58.87            60.21            75.80            69.77
+=======  ===============  ===============  ===============  ===============
+
+ff_hot still misses the 55 deg limit with the extracted core, so the
+modulator benches stay on the schematic core. The remaining loss is on x.
+With every wiring capacitor on x taken out of the extracted netlists, the
+loop bench at tt gives 59.66 deg, while taking out the wiring on the
+storage gates or on gn and gp lowers the margin (53.45 and 54.99 deg).
+About 51 fF of the 88 fF left on x is inside the devices and wells: the
+drain stripes of the memory rows (about 25 fF), the nwell of MCG, which is
+tied to x (about 19 fF), and the stripes of MCG itself (about 7 fF).
 
 Run
 ---
-signoff sim of the loop bench at tt, extracted core (capacitance only)
-against the schematic. signoff run of the si_core configuration for
-core_loop.
+signoff sim of the loop bench at each corner, extracted core (capacitance
+only) against the schematic. The sensitivity runs used copies of the
+extracted netlists with the named capacitors removed. signoff run of the
+si_core configuration for core_loop.
