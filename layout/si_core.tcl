@@ -585,15 +585,7 @@ foreach {net sx i} $shields {
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.6}]
     set taps [lmap y $spine_y($net) {expr {$y >= $y0 && $y <= $y1 ? $y : [continue]}}]
-    if {$taps eq ""} {
-        set nearest [lindex [lsort -real -command {apply {{a b} {
-            upvar y0 y0 y1 y1
-            expr {min(abs($a - $y0), abs($a - $y1)) - min(abs($b - $y0), abs($b - $y1)) < 0 ? -1 : 1}
-        }}} $spine_y($net)] 0]
-        set taps [list $nearest]
-        set y0 [expr {min($y0, $nearest - 0.6)}]
-        set y1 [expr {max($y1, $nearest + 0.6)}]
-    }
+    if {$taps eq ""} {error "shield at $sx um crosses no $net track"}
     rect metal3 [expr {$sx - $spine_w / 2}] $y0 [expr {$sx + $spine_w / 2}] $y1
     foreach y $taps {via2 $sx $y}
 }
