@@ -28,8 +28,27 @@ The total on each gate stays near 100 to 125 fF, because the coupling
 moved to the gate's own rail, and most of the rest is the fringe of the
 MIM cells themselves (about 29 fF from nac to lpnac in LNac).
 
+The shields did not bring the integrator back to the schematic. The integ
+bench at tt, full rate, extracted core, gives the following figures with
+the redrawn core.
+
+================  =========  =============  =======
+Figure            Schematic  Before redraw  Redrawn
+================  =========  =============  =======
+gain_error_pct    1.76       6.07           7.90
+settle_error_pct  0.052      0.145          0.084
+hold_supply_ua    0.76       3.48           3.16
+================  =========  =============  =======
+
+The settling error is back inside its 0.1 % limit, but the gain error grew
+and stays far above its 3 % limit. Its cause is not found yet: the
+coupling between gates is gone, so the gain error must come from another
+part of the extracted wiring.
+
 Run
 ---
 signoff sim of the integ bench at tt, extracted core (capacitance only),
-full-rate figures read from its waveform after the time-out, against the
-schematic run. Wiring figures from signoff extract of si_core.
+against the schematic run. All extracted figures are of the full-rate half,
+read from its waveform: before the redraw after the time-out, and for the
+redrawn core by the bench's own post script while the low power half was
+still running. Wiring figures from signoff extract of si_core.
