@@ -126,3 +126,58 @@ mismatch of this sample plus the coarse residual. The B pair moved from -0.4 to 
 150 and then stayed near 4.5 to 5 uA, so 300 clocks do not rule out a slow drift; the 2000-clock record is
 still to be run. An earlier 210-clock cut summed the PMOS drain current with the wrong sign (the simulator
 reports it as a positive magnitude) and its figures are discarded.
+
+1.4 Cost of a CI run
+--------------------
+
+The table gives the CPU time of one run of each bench at tt, which ``signoff run`` repeats at every corner
+(offset: 30 mismatch samples at ss_cold). The modulator figures are the cpu_s that mod_post prints, from the
+clean-clone CI run of 2026-12-21 (started 03:01), in which the five mod_lp and three mod_fr runs shared the
+8 cores with other simulations, so they read high. The other figures are from ``signoff sim`` of the same
+benches at tt while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU s per run
+     - Runs in CI
+     - Note
+   * - mod_lp
+     - 2381 to 3148
+     - 5
+     - 397 to 405 time points a clock with the 1 ns step
+   * - mod_fr
+     - 1756 to 1947
+     - 5, and 1 more for the planted fault
+     - 255 to 269 time points a clock
+   * - integ
+     - 935
+     - 5
+     - full rate (508 s at a 0.1 ns step) and low power
+   * - offset
+     - 90 to 145
+     - 30
+     -
+   * - blocks
+     - 123
+     - 5
+     -
+   * - loop
+     - 30
+     - 5
+     - ten held cases
+   * - bias_vbcg
+     - 11
+     - 5
+     -
+   * - core_loop (si_core configuration)
+     - 3
+     - 5, and 5 more for the layout fault
+     - extracted core
+
+Summed, one CI run needs roughly 350 to 400 CPU minutes under that load and about 60 minutes on 8 cores,
+which is over the budget of 190 CPU minutes and 35 minutes. A 2-core machine would exceed CI's 120 minutes.
+The redrawn clkgen (112 MOSFETs against 194) saved only about 4 % of mod_fr, because the count of clock edges
+and the Schmitt triggers' extra time points set the cost, and a coarser low-power step lost a bitclk edge in
+49 at sf_cold. This stays open as ``ci_two_cores`` in the pending list.

@@ -24,38 +24,43 @@ v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 
 ## Results
 
-Every figure below comes from the schematic netlists with junction areas and estimated wire loads, simulated
-in ngspice; none comes from an extracted layout or from the model, which are not built yet. The full-rate,
-offset, integ and loop figures are from `signoff run signoff/bundledelta.toml` of 2026-12-20 (19:33), the
-low-power figures from `signoff sim signoff/bundledelta.toml mod_lp` at all five corners with the committed
-1 ns step (20:01). "Worst" is the worst of the five corners: tt, ss_cold (1.71 V, −20 °C), ff_hot
-(1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, −20 °C).
+The table gives the figures of the design as committed, by corner. Unless a row says otherwise, each comes
+from the schematic netlists with junction areas and estimated wire loads, simulated in ngspice through
+`signoff run` on a clean clone (CI run of 2026-12-21, started 03:01), except the three integ rows, which come
+from `signoff sim ... integ` at each corner of the same netlists (2026-12-21, 03:54) because that CI run's own
+integ runs were stopped to save time. The integrator core is also drawn
+(si_core and gga, Magic, DRC and LVS clean). Its own row, phase_margin_extracted, comes from the extracted
+layout; the modulator benches do not use the extracted core yet (see `mod_extracted` in `signoff/pending`).
+No figure comes from a model, which is not built yet. The corners are tt, ss_cold (1.71 V, -20 °C), ff_hot
+(1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, -20 °C).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| density_fr_tt, ones density +20 µA minus −20 µA | 0.44 to 0.56 | 0.516 | | met |
-| density_fr | 0.44 to 0.56 | 0.516 | 0.391 (sf_cold) | pending |
-| states_fr, largest state | ≤ 2 FS | 1.58 | 1.68 (fs_cold) | met |
-| power_fr | ≤ 1.2 mW | 0.951 mW | | met |
-| startup_fr | ≤ 32 clocks | 18 | never (ss_cold, sf_cold, ff_hot) | pending |
-| density_lp_tt, +5 µA minus −5 µA | 0.44 to 0.56 | 0.492 | | met |
-| density_lp, states_lp | as above | 0.492, 1.76 | no value (ss_cold, sf_cold, fs_cold) | pending |
-| power_lp | ≤ 0.35 mW | 0.266 mW | | met |
-| startup_lp | ≤ 32 clocks | 17 | never (ff_hot), no value (cold corners) | pending |
-| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.13 µA | met |
-| offset_stretch | ≤ 1.5 µA | | 2.13 µA | stretch, not met |
-| gain_error | ≤ 3 % | 1.14 % | 43.5 % (sf_cold) | pending |
-| settle_error | ≤ 0.1 % | 0.208 % | 1.26 % (fs_cold) | pending |
-| settle_time (fine_end_ns) | ≤ 26 ns | 25.05 ns | 25.14 ns (ss_cold) | met |
-| phase_margin_fr | ≥ 55° | 65.8° | 32.8° (sf_cold); no crossover at +2 FS (ff_hot, fs_cold) | pending |
-| phase_margin_lp | ≥ 55° | 82.7° | no value (ff_hot, fs_cold) | pending |
+| density_lp_tt, ones density +5 µA minus -5 µA | 0.44 to 0.56 | 0.492 | | met |
+| density_lp | 0.44 to 0.56 | 0.492 | 0.492 to 0.531 over the corners | met |
+| density_fr_tt, +20 µA minus -20 µA | 0.44 to 0.56 | 0.508 | | met |
+| density_fr | 0.44 to 0.56 | 0.508 | 0.500 to 0.523 over the corners | met |
+| states_fr, largest state | ≤ 2 FS | 1.68 | 1.81 (fs_cold) | met |
+| states_lp | ≤ 2 FS | 1.40 | 1.98 (fs_cold) | met |
+| power_fr | ≤ 1.2 mW | 1.013 mW | | met |
+| power_lp | ≤ 0.35 mW | 0.281 mW | | met |
+| startup_fr | ≤ 32 clocks | 12 | 21 (sf_cold) | met |
+| startup_lp | ≤ 32 clocks | 10 | 151 (sf_cold) | pending |
+| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.21 µA | met |
+| offset_stretch | ≤ 1.5 µA | | 2.21 µA | stretch, not met |
+| gain_error (integ) | ≤ 3 % | 4.20 % | 4.27 % (fs_cold) | pending |
+| settle_error (integ) | ≤ 0.1 % | 0.029 % | 0.097 % (ss_cold) | met |
+| settle_time (fine_end_ns) | ≤ 26 ns | 25.03 ns | 25.10 ns (ss_cold) | met |
+| phase_margin_fr (loop) | ≥ 55° | 58.4° | 56.1° (ff_hot) | met |
+| phase_margin_lp (loop) | ≥ 55° | 75.1° | no value at ff_hot | pending |
+| phase_margin_extracted (core_loop, extracted layout) | ≥ 55° | 59.7° | 59.7° (tt) | met |
+| input_gain_error, project goal (blocks) | ≤ 1 % | 0.87 % | 7.33 % (sf_cold) | pending |
+| vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 98.2° FR, 93.2° LP | 96.3° FR, 92.6° LP (ff_hot) | met |
 | sndr_fr, sndr_lp, agreement_fr, agreement_lp | | | | not built |
 | decimator rows | | | | not built |
 
-The cold and hot corners fail mainly because the summing nodes sit at 1.15 V (ss_cold), 1.13 V (sf_cold) and
-0.70 V (ff_hot) instead of 0.85 to 0.95 V: vbcg is the gate voltage of an NMOS diode, so the level follows the
-sum of the NMOS and PMOS thresholds. The low-power cold corners also lose bitclk edges in clkgen (see
-`doc/failures/system-lp-clock-stop.rst`). Every open item, with its reason, is listed in `signoff/pending`.
+Every open item, with its reason, is listed in `signoff/pending`, and the findings of the design review with
+their fixes are in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -63,12 +68,15 @@ Two commands set up a fresh machine of the project's kind (Debian with the chip 
 
 ```
 bash scripts/setup.sh      # Debian packages the project calls, checks of the image's tools
-make                       # netlists of every leaf schematic into build/netlist
+make                       # netlists of the leaf schematics and layouts of the drawn core, into build/
 ```
 
 `make run` runs the main job, the whole modulator on transistors at full rate and typical corner, and prints
-its figures. `make test` runs the tcltest suites of the measurement scripts and `signoff run` on every
-configuration in `signoff/`. CI (`.ci/run`) calls the set-up and then `make test`.
+its figures. `make unit` is the quick test (the tcltest suites of the measurement scripts, seconds). `make
+test` runs those suites and `signoff run` on every configuration in `signoff/`. CI (`.ci/run`) calls the
+set-up and then `make test`, and prints its wall and CPU time. Records outside CI are make targets
+(`record-crossings`, `record-finepair`, `record-testpin`, `record-cpu`), with their results in
+`doc/records.rst`.
 
 The sign-off is `signoff`, a tool of the machine image that the project needs but does not contain. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
@@ -81,8 +89,10 @@ listed in `signoff/pending` with its reason, and `make test` accepts it, while `
 |---|---|
 | `xschem/` | leaf schematics: si_core, gga, input_stage, dac, cmp, bias, clkgen |
 | `spice/` | hand-written levels: si_integrator, bundledelta |
-| `benches/` | ngspice decks: mod_fr, mod_lp, offset, integ, loop, blocks |
-| `scripts/` | Tcl measurement scripts and the set-up script |
-| `signoff/` | sign-off configuration, copy of the locked limits, pending list |
+| `layout/` | Magic Tcl scripts that draw si_core and gga with the kit's device generators |
+| `benches/` | ngspice decks: mod_fr, mod_lp, offset, integ, loop, blocks, bias_vbcg, core_loop, clkgen, noise, core_ports, record_finepair |
+| `scripts/` | Tcl measurement scripts, the crossings table and the set-up script |
+| `signoff/` | sign-off configurations (bundledelta, si_core), copies of the locked limits, pending list |
+| `records/` | configuration of the corner crossings, for the record outside CI |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
-| `doc/` | design review table, records, design failure notes |
+| `doc/` | design review table, records, design failure notes, layout pictures |
