@@ -156,8 +156,8 @@ otherwise.
        bias gates nb, ibg and vbcg recover from the kick of each sub-phase start (settle_error 0.208 %).
      - Serious
      - Each gga filters its own ibg, nb and vbcg (150 kOhm and 1 pF, 150 kOhm and 1 pF, 100 kOhm and a
-       0.8 pF MIM), and MSX and MNS are cascoded (MSC, MNC, with MNE on the reference). settle_error at tt
-       fell to 0.048 %.
+       0.8 pF MIM), and MSX and MNS are cascoded (MSC, MNC, with MNE on the reference). settle_error is now
+       within 0.1 % at every corner (0.029 % at tt, 0.097 % at ss_cold).
      - integ (settle_error at every corner).
    * - C2
      - The 16:1 and 4:1 gga mirrors multiply the noise of the gn sink and the x source below their poles, an
@@ -186,14 +186,17 @@ otherwise.
        value at ff_hot and fs_cold.
      - Serious
      - integ runs a low-power case (10 uA full scale, 48/48/20 ns phases) and prints its own figures; loop_post
-       prints every case, and a case without a margin leaves only its own row without a figure.
+       prints every case, and a case without a margin leaves only its own row without a figure. The low-power
+       case reads a gain error of 0.58 to 13.8 % and a settling error of 0.29 to 2.4 % over the corners, which
+       no row holds yet.
      - integ (``*_lp_*`` figures), loop, tests/loop_post.test.
    * - C6
      - The N memory gate capacitors were tied to vdd and the P ones to vss, so held currents followed supply
        steps.
      - Serious
      - Every storage capacitor is a MIM to its own device's source rail. A 20 mV step on vdd during a hold
-       moved the held current by 20.2 uA before and by 0.76 uA after, at tt.
+       moved the held current by 20.2 uA before and by 1.78 uA after at tt (0.08 to 5.48 uA over the
+       corners).
      - integ (hold_supply_ua).
    * - C7
      - vbcg was an NMOS diode voltage, so x sat at 1.15 V (ss_cold), 1.13 V (sf_cold) and 0.70 V (ff_hot).
@@ -210,7 +213,7 @@ otherwise.
      - ph_h and ph_c pass a Schmitt trigger and an inverter before any flip-flop, the flip-flops are static
        master-slave gates of the project's own with the toggle fed from Q through an inverter, and every gate
        is one multi-finger device a side (194 MOSFETs down to 112). A 48-clock mod_lp cut at sf_cold gave 49
-       bitclk edges in 49 (44 before).
+       bitclk edges in 49 (44 before), and mod_lp now converts at every corner (density 0.492 to 0.531).
      - clkgen bench (edge counts), mod_lp at every corner.
    * - C9
      - integ_post passed with the A halves skipped, loop_post had no record that never crosses 0 dB and no test
