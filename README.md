@@ -59,6 +59,11 @@ No figure comes from a model, which is not built yet. The corners are tt, ss_col
 | sndr_fr, sndr_lp, agreement_fr, agreement_lp | | | | not built |
 | decimator rows | | | | not built |
 
+The drawn core (pictures in `doc/si_core_layout.png` and `doc/gga_layout.png`) measures 30371 µm² for si_core
+and 22573 µm² for gga, from the same si_core sign-off run. Its memory rows interleave the A and B pairs and
+their coarse and fine halves, with dummies at the row ends, and every storage-gate spine runs between rails of
+its own device's source supply.
+
 Every open item, with its reason, is listed in `signoff/pending`, and the findings of the design review with
 their fixes are in `doc/design_review.rst`.
 
