@@ -176,7 +176,7 @@ benches at tt while other runs shared the machine.
      - 5, and 5 more for the layout fault
      - extracted core
 
-Summed, one CI run needs roughly 350 to 400 CPU minutes under that load and about 60 minutes on 8 cores,
+Summed, one CI run needs roughly 350 to 400 CPU minutes under that load and about 80 minutes on 8 cores,
 which is over the budget of 190 CPU minutes and 35 minutes. A 2-core machine would exceed CI's 120 minutes.
 The redrawn clkgen (112 MOSFETs against 194) saved only about 4 % of mod_fr, because the count of clock edges
 and the Schmitt triggers' extra time points set the cost, and a coarser low-power step lost a bitclk edge in
