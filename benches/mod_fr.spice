@@ -18,12 +18,14 @@ bundledelta full rate, +-20 uA DC from a supply ramp
 .param flip    = {ramp + (settle + measure) * period + 1n}
 .param tstop   = {ramp + (clocks + 1) * period - 1n}
 .param testpin = 1
+.param tmax    = 1n
 .param iamp    = 20u
 .csparam ramp    = {ramp}
 .csparam period  = {period}
 .csparam settle  = {settle}
 .csparam measure = {measure}
 .csparam tstop   = {tstop}
+.csparam tmax    = {tmax}
 
 * ---------------------------------------------------------------------------
 * Supplies and static pins
@@ -66,8 +68,9 @@ xdut    iin iref ph_c ph_f ph_h mode range test bit bitclk mon1 mon2 vdd 0 bundl
 xdec    bitclk bit 0 0 vddd vddd decq sky130_fd_sc_hd__dfxtp_1
 
 * Densities and states need no tighter tolerance than the default; the
-* integrator benches keep 1e-4. KLU is the faster solver for this size.
-.option reltol=1e-3 klu
+* integrator benches keep 1e-4. KLU is the faster solver for this size, and
+* bypass skips the bias devices whose terminals have not moved.
+.option reltol=1e-3 klu bypass=1
 
 .control
 set num_threads=1
@@ -75,7 +78,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save bitclk bit ph_f vdd vsup#branch vmon1#branch vmon2#branch xdut.x1 xdut.x2
-tran 1n $&tstop 0 1n
+tran $&tmax $&tstop 0 $&tmax
 rusage all > mod_usage.txt
 
 let phf   = v(ph_f)

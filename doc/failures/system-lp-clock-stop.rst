@@ -46,9 +46,20 @@ an inverter instead of hanging the inv_4-sized driver on its slave node.
 The same cut at sf_cold then gives 49 edges in 49 clocks, each 250 ns apart.
 
 With a 4 ns step the same cut still gave 48 edges in 49 clocks (one gap of
-375 ns) and took 319 s of CPU against 389 s, so ``mod_lp`` keeps its 1 ns
-step. The post script still refuses a record with the wrong number of bitclk
-edges.
+375 ns) and took 319 s of CPU against 389 s, so ``mod_lp`` kept its 1 ns
+step for a while. A 2 ns step at tt then lost 6 edges in 80 clocks. The saved
+nodes showed the same write-back at a ph_h rise where the Schmitt output was
+slow: the slave node at 1.8 V pulled the master's output (tmb) up through the
+opening slave pass gate, and the master keeper, whose input is that same
+node, turned the master over within 0.4 ns.
+
+The master keeper and the slave pass gate now take separate inverters on the
+master node (M19/M20 for the keeper, M113/M114 for the slave), and likewise
+in the retime flip-flop (M115/M116), so a kick on the slave side never
+reaches a keeper input. With that, ``mod_lp`` cut to 80 clocks keeps every
+edge at tt with a 2 ns and a 5 ns step and at sf_cold with a 5 ns step, and
+the deck now runs at a 5 ns maximum step. The post script still refuses a
+record with the wrong number of bitclk edges.
 
 Run
 ---
@@ -60,3 +71,8 @@ with internal nodes saved, run directly in ngspice, and clkgen alone at
 sf_cold. For the redrawn clkgen, copies of ``mod_lp`` cut to 48 clocks
 (``--at settle=4 --at measure=20``) with the clkgen nodes saved, at sf_cold
 and tt, and ``mod_lp`` at tt.
+
+The isolated flip-flops were checked with ``signoff sim signoff/bundledelta.toml
+mod_lp --at measure=16`` at tt (``--at tmax=2n`` and ``tmax=5n``) and at
+sf_cold (``tmax=5n``), and the 2 ns failure with a copy of the tt deck run
+directly in ngspice with the clkgen nodes saved.
