@@ -362,13 +362,13 @@ C {devices/parax_cap.sym} 1060 4200 0 0 {name=C12 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 1060 4190 0 1 {name=l272 sig_type=std_logic lab=vbn}
 C {devices/parax_cap.sym} 1380 4200 0 0 {name=C13 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 1380 4190 0 1 {name=l273 sig_type=std_logic lab=vbnc}
-T {vbcg, replica common-gate source held at vdd / 2} 60 2260 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 2380 0 0 {name=R30 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {vbcg, replica common-gate source held at vref} 60 2260 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 2380 0 0 {name=R30 L=372 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 2350 0 0 {name=l3001 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 2410 0 0 {name=l3002 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 80 2380 0 0 {name=l3003 sig_type=std_logic lab=vss}
-T {equal pair, vref = vdd / 2 over process and temperature} 140 2370 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 420 2380 0 0 {name=R31 L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {3:1 divider, a quarter of vdd on vref} 140 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 420 2380 0 0 {name=R31 L=124 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 2350 0 0 {name=l3004 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 420 2410 0 0 {name=l3005 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 2380 0 0 {name=l3006 sig_type=std_logic lab=vss}
@@ -396,6 +396,24 @@ C {devices/lab_pin.sym} 1720 2410 0 0 {name=l3020 sig_type=std_logic lab=srep}
 C {devices/lab_pin.sym} 1680 2380 0 0 {name=l3021 sig_type=std_logic lab=vpr}
 C {devices/lab_pin.sym} 1720 2380 0 0 {name=l3022 sig_type=std_logic lab=vdd}
 T {1 unit into the replica} 1740 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2020 2380 0 0 {name=M41 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2040 2350 0 0 {name=l3101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2040 2410 0 0 {name=l3102 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 2000 2380 0 0 {name=l3103 sig_type=std_logic lab=vpr}
+C {devices/lab_pin.sym} 2040 2380 0 0 {name=l3104 sig_type=std_logic lab=vdd}
+T {1 unit into vref, M32 geometry so the ratio holds in both modes} 2060 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 2380 0 0 {name=M42 L=2 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 2350 0 0 {name=l3105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2360 2410 0 0 {name=l3106 sig_type=std_logic lab=vlp}
+C {devices/lab_pin.sym} 2320 2380 0 0 {name=l3107 sig_type=std_logic lab=vpr}
+C {devices/lab_pin.sym} 2360 2380 0 0 {name=l3108 sig_type=std_logic lab=vdd}
+T {3 more units in low power, where vpr carries a quarter} 2380 2370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 2380 0 0 {name=M43 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 2350 0 0 {name=l3109 sig_type=std_logic lab=vlp}
+C {devices/lab_pin.sym} 2680 2410 0 0 {name=l3110 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 2640 2380 0 0 {name=l3111 sig_type=std_logic lab=modeb}
+C {devices/lab_pin.sym} 2680 2380 0 0 {name=l3112 sig_type=std_logic lab=vdd}
+T {low-power switch, minimum size} 2700 2370 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2640 0 0 {name=M34 L=0.35 W=4.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 2610 0 0 {name=l3023 sig_type=std_logic lab=srep}
 C {devices/lab_pin.sym} 120 2670 0 0 {name=l3024 sig_type=std_logic lab=drep}
