@@ -86,15 +86,22 @@ cw_dump dump   0     20f
 * ---------------------------------------------------------------------------
 * DC anchors
 * ---------------------------------------------------------------------------
-* The held gates and gp have no DC path while A coarse samples. These 1 Gohm
-* anchors give the operating point the charge a parking phase would leave
-* (B and gp on the replica levels) and are open circuits above 1 kHz.
-egp     gpset  0     vol='v(gn) + v(ibl1) - v(vrn)'
-rgp     gpset  gp    1g
-rnbc    xcore.nbc vrn 1g
-rpbc    xcore.pbc ibl1 1g
-rnbf    xcore.nbf vrn 1g
-rpbf    xcore.pbf ibl1 1g
+* The held gates and gp have no DC path while A coarse samples. These anchors
+* give the operating point the charge a parking phase would leave: B on the
+* replica levels, and gp on vrp moved by the share of the gn step that CLS
+* passes against the P storage gates (read from v(gp)/v(gn) between 0.3 and
+* 30 MHz in this testbench). They are 1 Mohm because at 85 C the off
+* switches on these nodes leak a few nA, which against 1 Gohm moved gp by
+* 0.1 V and left the P memory on. Their corners lie below 0.5 MHz.
+.param share_fr = 0.66
+.param share_lp = 0.48
+egp     gpset  0     vol='v(ibl1) + (share_fr + (share_lp - share_fr) * v(lp) / v(vdd))
++                         * (v(gn) - v(vrn))'
+rgp     gpset  gp    1meg
+rnbc    xcore.nbc vrn 1meg
+rpbc    xcore.pbc ibl1 1meg
+rnbf    xcore.nbf vrn 1meg
+rpbf    xcore.pbf ibl1 1meg
 
 .control
 set num_threads=1

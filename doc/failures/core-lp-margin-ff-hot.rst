@@ -54,15 +54,29 @@ Attempts
    change of the x level. The operating point of this case is not defined
    by the circuit at 85 C.
 
+3. Anchors defined by the circuit rather than by leakage: every anchor at
+   1 Mohm, B on the replica levels, and gp on vrp plus the share of the gn
+   step that CLS passes (0.66 in full rate, 0.48 in low power, read from
+   v(gp)/v(gn) between 0.3 and 30 MHz). With the B anchors still at 1 Gohm
+   this gave pm_lp 80.47 deg and pm_fr 56.28 deg at ff_hot. With the B
+   anchors at 1 Mohm as well, B sits on the replica levels and draws
+   2 x -3.3 uA, the +2 FS case at ff_hot has no margin again, and pm_fr
+   reads 57.46 to 65.22 deg over the corners (fs_cold lowest). This version
+   is kept in the testbench, because its operating point no longer depends
+   on leakage.
+
 Fix
 ---
-Not fixed. The row needs the case to be defined first: gp anchored at
-vrp plus the capacitive share of the gn step in each mode, and the B pairs
-held at zero net current rather than on the replica levels, which makes A
-hold 2.66 FS when the testbench reads 2 FS at ff_hot. In the circuit the P
-replica must run at the memory drain voltage; a diode cannot, because its
+Not fixed; best figure 75.0 deg at tt, no value at ff_hot. With the
+operating point defined, A coarse must carry the held 2 FS, plus 3 x 3.3 uA
+for the replica offset of the three other pairs, plus the P current that
+gp cannot turn off (about 4 uA), which reaches hn. Two parts remain. The P
+replica must run at the memory drain voltage: a diode cannot, because its
 drain sits 0.09 V under vdd, and a pull-up current source has no room there
-either, so the replica needs a level-shifted diode loop.
+either, so it needs a level-shifted diode loop inside the gga. And the
+testbench reads the held current at x, so with B on the replica levels A
+holds 2.66 FS when the case reads 2 FS at ff_hot; the held current of A
+alone is the quantity the margin target names.
 
 Run
 ---

@@ -23,13 +23,24 @@ at ss_cold (res high, -20 C) and 0.825 V at ff_hot.
 
 Fix
 ---
-Not fixed. A cascode on MCG would cut the swing by its gain, but with x at
-0.86 V and gn at 0.67 V for +2 FS at the cold corners, 0.19 V is left for
-MCG, a cascode and MSER. The swing shrinks only with more gga gain at a
-constant drain voltage of MCG, or with a lower gn for Iq + 2 FS (a wider N
-memory).
+vref is now a 3:1 divider (R30, R31), which gives a quarter of vdd, plus a
+current into it from vpr through M41 (one unit in full rate) and M42 with
+the switch M43 (three more units in low power, where vpr carries a quarter).
+The current units have the geometry of M32, so the mode ratio holds. The
+supply now moves vref by a quarter of its step, and the resistor corners,
+which raise the current term at ss_cold and lower it at ff_hot, pull
+against the supply there. In the loop testbench x reads 0.860 to 0.936 V
+over the five corners, both modes and held 0 and +-2 FS (sf_cold -2 FS
+lowest, ss_cold +2 FS highest), against 0.835 to 0.970 V before.
+
+With vref at vdd / 2, x1 sat at 0.847 to 0.851 V at the ph_f falls of the
+low-power modulator at sf_cold, so start-up was never declared before the
+input reversal (ready_cycles 41 in the 16-clock cut, 151 in the whole
+run). With the new vref the 16-clock cut gives 12 clocks.
 
 Run
 ---
 Operating points of benches/loop.spice at held 0 and +-2 FS, all five
-corners, schematic (scratch copies of the deck).
+corners, schematic (scratch copies of the deck); benches/bias_vbcg.spice at
+all five corners; benches/mod_lp.spice at sf_cold with measure = 16, before
+and after.
