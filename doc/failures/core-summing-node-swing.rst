@@ -36,11 +36,13 @@ lowest, ss_cold +2 FS highest), against 0.835 to 0.970 V before.
 With vref at vdd / 2, x1 sat at 0.847 to 0.851 V at the ph_f falls of the
 low-power modulator at sf_cold, so start-up was never declared before the
 input reversal (ready_cycles 41 in the 16-clock cut, 151 in the whole
-run). With the new vref the 16-clock cut gives 12 clocks.
+run). With the new vref the whole low-power run gives 12 clocks at
+sf_cold and 9 at tt, with dens_diff 0.500 and 0.492, states within 1.67 FS
+and 0.2857 mW at tt (0.281 mW before).
 
 Run
 ---
 Operating points of benches/loop.spice at held 0 and +-2 FS, all five
 corners, schematic (scratch copies of the deck); benches/bias_vbcg.spice at
 all five corners; benches/mod_lp.spice at sf_cold with measure = 16, before
-and after.
+and after, and whole at sf_cold and tt after.
