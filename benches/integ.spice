@@ -9,9 +9,10 @@ bundledelta integ1 gain, settling and supply step, full rate and low power
 * ---------------------------------------------------------------------------
 * The deck runs full rate, then low power (lowpower = 1), whose clock and
 * every bench time are four times longer and whose currents are four times
-* smaller. The full-rate warm-up keeps its 23 clocks because the level of
-* every step follows where the warm-up loop leaves y1; low power is in its
-* cycle after 6 clocks and takes 7.
+* smaller. The warm-up is 23 clocks (FR) and 7 (LP), about 1.4 us and
+* 1.75 us, because the summing node needs that long to reach 0.90 V from
+* power-up (0.36 V after 9 FR clocks at tt), and the level of every step
+* follows where the warm-up loop leaves y1.
 .param lowpower = 0
 .param scale    = {1 + 3 * lowpower}
 .param half     = {31.25n * scale}
@@ -21,7 +22,7 @@ bundledelta integ1 gain, settling and supply step, full rate and low power
 .param ramp     = 200n
 .param warm     = {23 - 16 * lowpower}
 .param start    = {2 * warm * half}
-.param clocks   = 12
+.param clocks   = 11
 .param tstop    = {start + (clocks + 1) * period}
 .param full     = {40u / scale}
 .param idc      = {full / 2}
@@ -71,22 +72,34 @@ rphh    phh    ph_h  100
 * Until start the comparator closes a first-order loop around integ1, which
 * brings y1 from its power-up value (near 3 FS at tt) to a cycle
 * between s and s - FS, with s within FS of zero, at about FS a clock.
-* From start the bench sets iin and the DAC bit of each A half. iin changes
-* 1 ns (FR) after the rise of ph_c, so in an A half the coarse pair absorbs
-* the change and in a B half it goes to the dump; the n-th A half from start
-* takes the n-th value whichever half clkgen powers up in. A halves 0-1 hold
-* +FS/2 and 2-3 -FS/2 with the same bits (gain). From A half 5 iin stays at
-* zero, and every A half then receives the DAC current of FS as a step at
-* its start, steered in from the dump (settling). The bit is retimed by the
-* rise of selb, at the start of the B half, while the DAC is on the dump.
-* Bits from A half 4 are 0 0 1 1 1 0 0, so y1 steps to s + 2 FS and back
-* down in steps of FS.
-.param tin  = {0.7n * scale}
+* From start the bench sets iin and the DAC bit of each A half, and both are
+* retimed by the rise of selb, at the start of the B half, while the input
+* stage and the DAC are on the dump. The input stage then has a whole half
+* to settle before the next A half samples it, and the n-th A half from
+* start takes the n-th value whichever half clkgen powers up in. A halves
+* 0-1 hold +FS/2 and 2-3 -FS/2 with the same bits (gain). From A half 5 iin
+* stays at zero, and every A half then receives the DAC current of FS as a
+* step at its start, steered in from the dump (settling). Bits from A half 4
+* are 0 0 1 1 1 0 0, so y1 steps to s + 2 FS and back down in steps of FS.
+*
+* Keep every change of iin out of the A halves. The input stage is still
+* moving by 0.5 uA/ns at the end of the fine sub-phase after a 40 uA step of
+* the source (tt), which this bench would read as gain error, while the
+* modulator's own input moves by a few percent of FS a clock at most.
 .param tbit = {20.875n * scale}
+.param tlev = {start - 2 * half + tbit}
 vcm     cm     0     0.9
-iin     cm     iin   pwl(0 0 {start + tin} 0 {start + tin + edge} {idc}
-+ {start + 4 * half + tin} {idc} {start + 4 * half + tin + edge} {-idc}
-+ {start + 8 * half + tin} {-idc} {start + 8 * half + tin + edge} 0)
+vpos    ppos   0     pwl(0 0 {tlev} 0 {tlev + edge} {vdd}
++ {tlev + 4 * half} {vdd} {tlev + 4 * half + edge} 0)
+vneg    pneg   0     pwl(0 0 {tlev + 4 * half} 0 {tlev + 4 * half + edge} {vdd}
++ {tlev + 8 * half} {vdd} {tlev + 8 * half + edge} 0)
+xretp   selb   ppos  0 0 vdd vdd rpos rposb sky130_fd_sc_hd__dfxbp_1
+xretn   selb   pneg  0 0 vdd vdd rneg rnegb sky130_fd_sc_hd__dfxbp_1
+rpos    rpos   spos  1k
+cpos    spos   0     {edge / 2200}
+rneg    rneg   sneg  1k
+cneg    sneg   0     {edge / 2200}
+giin    cm     iin   spos  sneg  {idc / vdd}
 rsrc    iin    cm    1meg
 csrc    iin    cm    1p
 vbit    pbit   0     pwl(0 {vdd} {start + tbit} {vdd}
