@@ -65,15 +65,57 @@ Attempts
    is kept in the testbench, because its operating point no longer depends
    on leakage.
 
+4. P replica at the memory drain voltage, in the gga. MRP became 1:3 of
+   the P memory (4 fingers of 1 um) with its drain held near x by MCP, a
+   copy of MCG on vbf (rpd 0.98 to 1.03 V against x at 0.89 to 0.94 V).
+   Its current was compared with one ibg finger (MRF) through the 2:1
+   mirror MME and MMA, and the error at rph drove MDR (8 um, L = 0.5 um),
+   which fed vrp and the ibl sink from vdd, in triode where vrp sits 33 mV
+   under vdd. CCP (0.8 pF MIM) and RZP (0.57 Mohm) compensated the loop
+   (see the note on the P replica loop compensation). At ff_hot in low
+   power with +2 FS held, vrp rose from 1.798 V to 1.857 V, a pair on the
+   replica levels drew -0.63 uA instead of -3.3 uA (P 3.69 uA, N 4.32 uA)
+   and gn stopped 21 mV under hn. Over the corners such a pair drew -1.27
+   to +0.55 uA in full rate and -0.63 to 0 uA in low power.
+
+   The loop testbench met the row at every corner, as the table below
+   shows against the diode replica.
+
+   =========  ===========  ===========  ===========  ===========
+   Corner     pm_lp diode  pm_lp loop   pm_fr diode  pm_fr loop
+   =========  ===========  ===========  ===========  ===========
+   tt         75.00        76.03        58.17        57.94
+   ss_cold    79.57        78.70        61.98        58.20
+   ff_hot     no value     73.77        58.41        56.73
+   sf_cold    77.99        77.66        65.22        63.81
+   fs_cold    75.84        76.79        57.46        58.10
+   =========  ===========  ===========  ===========  ===========
+
+   Margins are in degrees.
+
+   bias_vbcg kept 92.7 to 99.4 deg, and the drawn gga passed DRC and LVS
+   in the si_core sign-off. The change was not kept, because that sign-off
+   failed in core_loop at ff_hot: with -2 FS held the extracted loop
+   started below 0 dB (gn 94 mV, gp 1.617 V), where the diode replica gave
+   71.33 deg. That testbench still anchors gp and the B gates through
+   1 Gohm, so at 85 C gp sits where the switch leakage of si_core puts it
+   (1.61 to 1.62 V with either replica, far above the 1.384 V that its own
+   anchor asks for). The diode replica ran vrp 38 mV lower in full rate
+   (1.716 V against 1.754 V), and the B pairs on it supplied the P current
+   that the held -2 FS needs. A scratch copy of core_loop at ff_hot with the
+   anchors of the loop testbench (1 Mohm, gp on vrp plus 0.66 of the gn
+   step) gave 66.61 deg with the new gga (-2 FS case 131.9 deg, -2.5 FS
+   case starting at +1.9 dB).
+
 Fix
 ---
 Not fixed; best figure 75.0 deg at tt, no value at ff_hot. With the
 operating point defined, A coarse must carry the held 2 FS, plus 3 x 3.3 uA
 for the replica offset of the three other pairs, plus the P current that
 gp cannot turn off (about 4 uA), which reaches hn. Two parts remain. The P
-replica must run at the memory drain voltage: a diode cannot, because its
-drain sits 0.09 V under vdd, and a pull-up current source has no room there
-either, so it needs a level-shifted diode loop inside the gga. And the
+replica must run at the memory drain voltage, which attempt 4 does, but
+core_loop must first define its operating point by the circuit as the loop
+testbench does, or the si_core sign-off fails at ff_hot. And the
 testbench reads the held current at x, so with B on the replica levels A
 holds 2.66 FS when the case reads 2 FS at ff_hot; the held current of A
 alone is the quantity the margin target names.
@@ -82,4 +124,8 @@ Run
 ---
 benches/loop.spice at ff_hot, tt, ss_cold, sf_cold and fs_cold (schematic),
 operating-point and transient copies of it at ff_hot in low power, and
-scratch netlists with the changed anchors and bias.
+scratch netlists with the changed anchors and bias. Attempt 4: signoff sim
+of loop at the five corners and of bias_vbcg at the five corners with the
+new gga schematic, operating-point copies of loop with +2 FS held in both
+modes, signoff run of signoff/si_core.toml, and operating-point and
+re-anchored copies of core_loop at ff_hot (extracted).
