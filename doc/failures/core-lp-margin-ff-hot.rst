@@ -94,7 +94,11 @@ Attempts
    Margins are in degrees.
 
    bias_vbcg kept 92.7 to 99.4 deg, and the drawn gga passed DRC and LVS
-   in the si_core sign-off. The change was not kept, because that sign-off
+   in the si_core sign-off. The integrator testbench at tt gave a gain
+   error of 3.57 % in full rate and 1.01 % in low power (4.23 % and 1.70 %
+   with the diode replica), but a settle error of 0.061 % and 1.23 %
+   (0.029 % and 0.85 %), because vrp now recovers from the parking steps
+   through a loop of 1.4 MHz in low power instead of a diode. The change was not kept, because that sign-off
    failed in core_loop at ff_hot: with -2 FS held the extracted loop
    started below 0 dB (gn 94 mV, gp 1.617 V), where the diode replica gave
    71.33 deg. That testbench still anchors gp and the B gates through
@@ -126,6 +130,6 @@ benches/loop.spice at ff_hot, tt, ss_cold, sf_cold and fs_cold (schematic),
 operating-point and transient copies of it at ff_hot in low power, and
 scratch netlists with the changed anchors and bias. Attempt 4: signoff sim
 of loop at the five corners and of bias_vbcg at the five corners with the
-new gga schematic, operating-point copies of loop with +2 FS held in both
-modes, signoff run of signoff/si_core.toml, and operating-point and
+new gga schematic, of integ at tt with both replicas, operating-point
+copies of loop with +2 FS held in both modes, signoff run of signoff/si_core.toml, and operating-point and
 re-anchored copies of core_loop at ff_hot (extracted).
