@@ -97,8 +97,9 @@ Attempts
    in the si_core sign-off. The integrator testbench at tt gave a gain
    error of 3.57 % in full rate and 1.01 % in low power (4.23 % and 1.70 %
    with the diode replica), but a settle error of 0.061 % and 1.23 %
-   (0.029 % and 0.85 %), because vrp now recovers from the parking steps
-   through a loop of 1.4 MHz in low power instead of a diode. The change was not kept, because that sign-off
+   (0.029 % and 0.85 %). The likely cause, not traced, is that vrp now
+   recovers from the parking steps through a loop of 1.4 MHz in low power
+   instead of through a diode. The change was not kept, because that sign-off
    failed in core_loop at ff_hot: with -2 FS held the extracted loop
    started below 0 dB (gn 94 mV, gp 1.617 V), where the diode replica gave
    71.33 deg. That testbench still anchors gp and the B gates through
