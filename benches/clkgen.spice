@@ -84,8 +84,8 @@ xld_l   ca_l cab_l fa_l fab_l cb_l cbb_l fb_l fbb_l park_l parkb_l sel_l selb_l
 set num_threads=1
 save ph_c_f ph_f_f ph_h_f ph_c_l ph_f_l ph_h_l sel_f sel_l fa_f fb_f fa_l fb_l
 + ca_f ca_l strobe_f strobe_l vsup_f#branch vsup_l#branch
-* 4 ns is the coarsest maximum step a modulator deck has used
-tran 0.1n $&tstop 0 4n
+* 5 ns is the coarsest maximum step a modulator deck uses (mod_lp)
+tran 0.1n $&tstop 0 5n
 
 * ---------------------------------------------------------------------------
 * Edge counts after the first clocks, against the count the phases ask for

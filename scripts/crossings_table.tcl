@@ -5,10 +5,18 @@ namespace eval crossings {
     # Figures kept in the record, by bench
     variable figures {
         blocks     {input_gain_error_pct vbcg_fr_v iin_pin_fr_v cmp_in_fr_v
-                    dac_imbalance_fr_ua}
+                    dac_imbalance_fr_ua cmp_wrong_fr}
         loop       {pm_fr_deg pm_lp_deg}
         clkgen     {bitclk_edges_lp bitclk_expected_lp fine_end_fr_ns}
         bias_vbcg  {vbcg_pm_fr_deg vbcg_pm_lp_deg}
+    }
+
+    # Where each bench prints them: the deck itself or its post script
+    variable logs {
+        blocks     run.log
+        loop       post.log
+        clkgen     run.log
+        bias_vbcg  run.log
     }
 }
 
@@ -36,6 +44,7 @@ proc crossings::read_log {path} {
 # One row per corner; a figure the run did not print reads "none"
 proc crossings::table {directory corners} {
     variable figures
+    variable logs
     set header {Corner}
     dict for {bench names} $figures {
         foreach name $names {
@@ -46,7 +55,7 @@ proc crossings::table {directory corners} {
     foreach corner $corners {
         set row [list $corner]
         dict for {bench names} $figures {
-            set log [file join $directory $corner spec $bench $corner run.log]
+            set log [file join $directory $corner spec $bench $corner [dict get $logs $bench]]
             set values [read_log $log]
             foreach name $names {
                 if {[dict exists $values $name]} {

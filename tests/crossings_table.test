@@ -34,4 +34,13 @@ test crossings-5 {table rows follow the corner order} -body {
     lmap row [lrange [crossings::table $cases {hot hot}] 1 end] {lindex $row 0}
 } -result {hot hot}
 
+test crossings-6 {loop figures come from its post log, not the deck's log} -body {
+    set rows [crossings::table $cases hot]
+    lindex [lindex $rows 1] [lsearch [lindex $rows 0] pm_fr_deg]
+} -result 58.25
+
+test crossings-7 {a loop run without its post log fails} -body {
+    crossings::table $cases nopost
+} -returnCodes error -match glob -result {crossings: cannot read *nopost*post.log}
+
 cleanupTests
