@@ -1,0 +1,41 @@
+Comparator decides 1 for every input at the slow corners
+=======================================================
+
+What failed
+-----------
+In the blocks bench the full-rate comparator decided 1 for -2 µA after its
+first decision, so cmp_wrong_fr was 2 and dac_imbalance_fr_ua read -79 µA.
+This was seen at the crossings ss_cold_hv and ss_rc_low, and on this branch
+also at the CI corner ss_cold (1.71 V). The low-power comparator was right.
+
+Cause
+-----
+The input stage, the latch reset and the strobe timing were all in order. The
+latch nodes equalise at 0.65 V before each strobe and the input node settles
+to within a few mV ahead of it. At ss_cold_hv, at +0.2 µA, the idle twin copies
+on b did not cancel: M21 sourced 1.45 µA and M23 sank 2.43 µA where both should
+carry about 2 µA, so b ran 0.9 µA short of a. That is about 3.7 µA at the input,
+well past the ±2 µA test steps, and a won every decision after the first.
+
+The diodes and their copies had different widths. M7 (30 µm in 5 µm fingers)
+and M9 (10 µm in 5 µm fingers) sit in other model bins than their replicas M20
+(3.75 µm) and M18 (1.25 µm) and than the copies (7.5 µm and 2.5 µm). The kit's
+bins shift by different amounts at ss, so each replica stopped predicting its
+main diode's gate voltage. At tt the bins nearly agree, which is why the
+residual offset there was only about +0.5 µA.
+
+Fix
+---
+Every fold mirror and its replica is now one unit device repeated by mult:
+3.75/0.5 µm PMOS (M7 x8, M8 x2, M20, M21 x2) and 1.25/1 µm NMOS (M9 x8,
+M10 x2, M18, M19, M23 x2). The total widths are unchanged. With the scratch
+deck at ss_cold_hv the twins now carry 1.99 µA and 2.03 µA and every decision
+of the bench is right. What is left is about -1 µA at the input (the decision
+at +0.2 µA is 0), from M19, which copies M18 at about 1.3 V of drain against
+0.6 V on the diode and so runs 18 % high.
+
+Run
+---
+The blocks bench at ss_cold_hv (signoff sim of the crossings record), and
+scratch copies of its deck cut to 0.6 µs that saved the latch, fold and replica
+device currents, before and after the change.
