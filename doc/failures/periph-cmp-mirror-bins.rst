@@ -30,12 +30,16 @@ Every fold mirror and its replica is now one unit device repeated by mult:
 3.75/0.5 µm PMOS (M7 x8, M8 x2, M20, M21 x2) and 1.25/1 µm NMOS (M9 x8,
 M10 x2, M18, M19, M23 x2). The total widths are unchanged. With the scratch
 deck at ss_cold_hv the twins now carry 1.99 µA and 2.03 µA and every decision
-of the bench is right. What is left is about -1 µA at the input (the decision
+of the bench is right. The blocks bench then gives cmp_wrong_fr = 0 at
+ss_cold_hv, ss_rc_low, ss_cold and tt. At ss_cold_hv the full-rate comparator resolves
+0.2 µA in 4.31 ns (3.57 ns before, when the offset drove the latch) and draws
+25.0 µA (24.9 µA before). What is left is about -1 µA at the input (the decision
 at +0.2 µA is 0), from M19, which copies M18 at about 1.3 V of drain against
 0.6 V on the diode and so runs 18 % high.
 
 Run
 ---
-The blocks bench at ss_cold_hv (signoff sim of the crossings record), and
+The blocks bench at ss_cold_hv and ss_rc_low (signoff sim of the crossings
+record) and at ss_cold and tt (signoff sim of the modulator), and
 scratch copies of its deck cut to 0.6 µs that saved the latch, fold and replica
 device currents, before and after the change.
