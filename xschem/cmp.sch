@@ -84,54 +84,54 @@ T {wide, keeps in within 100 mV at 40 uA} 340 870 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 740 820 0 0 {name=C1 gnd=vss value=10f m=1}
 C {devices/lab_pin.sym} 740 810 0 1 {name=l45 sig_type=std_logic lab=in}
 T {Folds into the latch, 1:4, and their idle twins on b} 60 960 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1080 0 0 {name=M7 L=0.5 W=3.75 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1080 0 0 {name=M7 L=0.5 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1050 0 1 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 1110 0 1 {name=l47 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 80 1080 0 0 {name=l48 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 120 1080 0 1 {name=l49 sig_type=std_logic lab=vdd}
-T {In diode, 8 units of M20} 20 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1080 0 0 {name=M8 L=0.5 W=3.75 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {In diode} 20 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1080 0 0 {name=M8 L=0.5 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1050 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 1110 0 1 {name=l51 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 400 1080 0 0 {name=l52 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 440 1080 0 1 {name=l53 sig_type=std_logic lab=vdd}
-T {In/4 into a, 2 units} 340 1130 0 0 0.2 0.2 {}
+T {In/4 into a} 340 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 1080 0 0 {name=M17 L=0.35 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 1050 0 1 {name=l54 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 760 1110 0 1 {name=l55 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 720 1080 0 0 {name=l56 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 760 1080 0 1 {name=l57 sig_type=std_logic lab=vdd}
 T {cascode, M8 sees the Vsd of M7} 660 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1080 0 0 {name=M9 L=1 W=1.25 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1080 0 0 {name=M9 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1050 0 1 {name=l58 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 1080 1110 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1040 1080 0 0 {name=l60 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 1080 1080 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {Ip diode, 8 units of M18} 980 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1080 0 0 {name=M10 L=1 W=1.25 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Ip diode} 980 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1080 0 0 {name=M10 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1050 0 1 {name=l62 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1400 1110 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1360 1080 0 0 {name=l64 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 1400 1080 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {Ip/4 out of a, 2 units} 1300 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1080 0 0 {name=M21 L=0.5 W=3.75 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Ip/4 out of a} 1300 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1080 0 0 {name=M21 L=0.5 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1050 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 1110 0 1 {name=l67 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} 1680 1080 0 0 {name=l68 sig_type=std_logic lab=cnr}
 C {devices/lab_pin.sym} 1720 1080 0 1 {name=l69 sig_type=std_logic lab=vdd}
-T {idle copy of M8 on b, 2 units} 1620 1130 0 0 0.2 0.2 {}
+T {idle copy of M8 on b} 1620 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1340 0 0 {name=M22 L=0.35 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1310 0 1 {name=l70 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} 120 1370 0 1 {name=l71 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 80 1340 0 0 {name=l72 sig_type=std_logic lab=rc}
 C {devices/lab_pin.sym} 120 1340 0 1 {name=l73 sig_type=std_logic lab=vdd}
 T {cascode} 20 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1340 0 0 {name=M23 L=1 W=1.25 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1340 0 0 {name=M23 L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 1310 0 1 {name=l74 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 440 1370 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 1340 0 0 {name=l76 sig_type=std_logic lab=cpr}
 C {devices/lab_pin.sym} 440 1340 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {idle copy of M10 on b, 2 units} 340 1390 0 0 0.2 0.2 {}
+T {idle copy of M10 on b} 340 1390 0 0 0.2 0.2 {}
 T {Regenerative latch, reset while strobe is low} 60 1480 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1600 0 0 {name=M11 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1570 0 1 {name=l78 sig_type=std_logic lab=vdd}
@@ -203,5 +203,4 @@ C {devices/parax_cap.sym} 100 2380 0 0 {name=C4 gnd=vss value=5f m=1}
 C {devices/lab_pin.sym} 100 2370 0 1 {name=l122 sig_type=std_logic lab=bit}
 C {devices/parax_cap.sym} 420 2380 0 0 {name=C5 gnd=vss value=5f m=1}
 C {devices/lab_pin.sym} 420 2370 0 1 {name=l123 sig_type=std_logic lab=bitb}
-T {Every mirror and its replica are built from one unit device (3.75/0.5 P, 1.25/1 N) repeated by mult. Wider single devices fall in other model bins, and at ss the bins differ by tens of mV.} 100 -500 0 0 0.2 0.2 {}
 T {a and b idle at one Vgs while strobe is low, below the nand threshold, so neither side can set the output latch before it regenerates.} 100 -560 0 0 0.2 0.2 {}
