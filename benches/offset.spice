@@ -10,7 +10,6 @@ bundledelta first integrator offset, zero input, DAC pattern 1001 0110
 .param half    = 31.25n
 .param period  = {2 * half}
 .param edge    = 0.375n
-.param ramp    = 200n
 .param start   = {12 * half - 5n}
 .param clocks  = 12
 .param tstop   = {12 * half + (2 * clocks + 3) * half - 3n}
@@ -22,8 +21,10 @@ bundledelta first integrator offset, zero input, DAC pattern 1001 0110
 * ---------------------------------------------------------------------------
 * Supplies and static pins
 * ---------------------------------------------------------------------------
-vsup    vdd    0     pwl(0 0 {ramp} {vdd})
-vdec    vddd   0     pwl(0 0 {ramp} {vdd})
+* The supplies start at their level, so the bias holds its operating point
+* from the first clock and the reading is not on its power-up tail.
+vsup    vdd    0     {vdd}
+vdec    vddd   0     {vdd}
 rmode   mode   0     1k
 rrange  range  0     1k
 rtest   test   vdd   1k

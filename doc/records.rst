@@ -130,11 +130,12 @@ reports it as a positive magnitude) and its figures are discarded.
 1.4 Cost of a CI run
 --------------------
 
-The table gives the CPU time of one run of each bench at tt, which ``signoff run`` repeats at every corner
-(offset: 30 mismatch samples at ss_cold). The modulator figures are the cpu_s that mod_post prints, from the
-clean-clone CI run of 2026-12-21 (started 03:01), in which the five mod_lp and three mod_fr runs shared the
-8 cores with other simulations, so they read high. The other figures are from ``signoff sim`` of the same
-benches at tt while other runs shared the machine.
+The table gives the CPU time of one run of each bench, which ``signoff run`` repeats at every corner (offset:
+30 mismatch samples at ss_cold). The figures are from ``signoff run signoff/bundledelta.toml`` in the working
+tree (2026-12-21, started 09:01), in which the corner-crossing record and two other simulations shared the
+8 cores, so they read high: the modulator runs took 950 s (mod_lp) and 1102 s (mod_fr) at tt the same
+morning with about six other runs beside them. The modulator figures are the cpu_s that mod_post prints, the
+others the elapsed time of each run.
 
 .. list-table::
    :header-rows: 1
@@ -144,31 +145,31 @@ benches at tt while other runs shared the machine.
      - Runs in CI
      - Note
    * - mod_lp
-     - 2381 to 3148
+     - 1521 to 1746
      - 5
-     - 397 to 405 time points a clock with the 1 ns step
+     - 217 to 249 time points a clock with bypass and the 5 ns step (about 400 with 1 ns)
    * - mod_fr
-     - 1756 to 1947
-     - 5, and 1 more for the planted fault
-     - 255 to 269 time points a clock
-   * - integ
-     - 935
+     - 1419 to 1619
      - 5
-     - full rate (508 s at a 0.1 ns step) and low power
+     - 255 to 268 time points a clock, with bypass
+   * - integ
+     - 1198
+     - 5
+     - full rate and low power, 0.05 ns maximum step
    * - offset
-     - 90 to 145
+     - 136
      - 30
      -
    * - blocks
-     - 123
+     - 191
      - 5
      -
    * - loop
-     - 30
-     - 5
+     - 48
+     - 5, and 5 more for the planted fault
      - ten held cases
    * - bias_vbcg
-     - 11
+     - 9
      - 5
      -
    * - core_loop (si_core configuration)
@@ -176,8 +177,140 @@ benches at tt while other runs shared the machine.
      - 5, and 5 more for the layout fault
      - extracted core
 
-Summed, one CI run needs roughly 350 to 400 CPU minutes under that load and about 80 minutes on 8 cores,
-which is over the budget of 190 CPU minutes and 35 minutes. A 2-core machine would exceed CI's 120 minutes.
-The redrawn clkgen (112 MOSFETs against 194) saved only about 4 % of mod_fr, because the count of clock edges
-and the Schmitt triggers' extra time points set the cost, and a coarser low-power step lost a bitclk edge in
-49 at sf_cold. This stays open as ``ci_two_cores`` in the pending list.
+The specification part of that run took 3734 s. Two changes cut the modulator benches by about a third:
+``bypass=1``, which skips the bias devices whose terminals have not moved, and a 5 ns maximum step in low
+power, which became safe once clkgen's flip-flops stopped writing the slave back into the master keeper
+(failure note on the low-power clock stop). The planted circuit fault now reruns loop at the five corners
+(30 s in all) instead of a whole mod_fr. integ's warm-up is set by the summing node's recovery after
+power-up and offset's reading window by its pattern, so neither was shortened. Summed, a CI run still needs
+roughly 300 CPU minutes, over the budget of 190 CPU minutes and 35 minutes on 8 cores, and a 2-core machine
+would exceed CI's 120 minutes. This stays open as ``ci_two_cores`` in the pending list.
+
+1.5 Corner crossings (make record-crossings)
+--------------------------------------------
+
+Each block's shortest bench ran once at the six crossings that the specification's ranges allow beyond the
+five CI corners: slow and cold at the high supply (ss_cold_hv: ss, 1.89 V, -20 C, resistors and capacitors
+high), fast and hot at the low supply (ff_hot_lv: ff, 1.71 V, 85 C, low), slow and hot (ss_hot: 1.71 V,
+85 C), fast and cold (ff_cold: 1.89 V, -20 C), and the kit's resistors and capacitors at their high end with
+fast transistors (ff_rc_high, 1.8 V, 27 C) and at their low end with slow ones (ss_rc_low). The runs are
+``make record-crossings`` (records/crossings.toml, blocks, loop, clkgen and bias_vbcg, schematic) on
+2026-12-21 at 09:01, on the design of commit 4a4bf7d, which differs from the one committed with this file
+only in documents, the crossings table script and the clkgen bench's maximum step. The table below is the
+output of ``scripts/crossings_table.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - input_gain_error_pct
+     - vbcg_fr_v
+     - iin_pin_fr_v
+     - cmp_in_fr_v
+     - dac_imbalance_fr_ua
+     - cmp_wrong_fr
+     - pm_fr_deg
+     - pm_lp_deg
+     - bitclk_edges_lp
+     - bitclk_expected_lp
+     - fine_end_fr_ns
+     - vbcg_pm_fr_deg
+     - vbcg_pm_lp_deg
+   * - ss_cold_hv
+     - 1.575
+     - 0.3634
+     - 0.9437
+     - 0.9518
+     - -79.12
+     - 2
+     - 62.79
+     - 78.91
+     - 8
+     - 8
+     - 25.21
+     - 100.3
+     - 94.02
+   * - ff_hot_lv
+     - 3.711
+     - 0.6285
+     - 0.7923
+     - 0.799
+     - -0.151
+     - 0
+     - 58.93
+     - none
+     - 8
+     - 8
+     - 25.2
+     - 96.29
+     - 92.64
+   * - ss_hot
+     - 1.933
+     - 0.5282
+     - 0.8835
+     - 0.886
+     - -0.01101
+     - 0
+     - 57.63
+     - 78.15
+     - 8
+     - 8
+     - 25.27
+     - 98.7
+     - 93.33
+   * - ff_cold
+     - 0.5718
+     - 0.4702
+     - 0.8526
+     - 0.8629
+     - -0.03209
+     - 0
+     - 58.7
+     - 76.01
+     - 8
+     - 8
+     - 25.19
+     - 97.62
+     - 92.95
+   * - ff_rc_high
+     - 1.395
+     - 0.6864
+     - 0.9391
+     - 0.9444
+     - 0.03179
+     - 0
+     - 57.34
+     - 75.55
+     - 8
+     - 8
+     - 25.16
+     - 99.75
+     - 93.98
+   * - ss_rc_low
+     - 0.7874
+     - 0.2939
+     - 0.8
+     - 0.8095
+     - -79.21
+     - 2
+     - 60.41
+     - 75.07
+     - 8
+     - 8
+     - 25.22
+     - 96.62
+     - 92.43
+
+Every crossing keeps every bitclk edge in low power, ends the fine sub-phase within 26 ns and keeps the vbcg
+replica loop above 92 deg. The full-rate loop margin lies between 57.3 and 62.8 deg. Three misses were found:
+
+* The full-rate comparator decides wrongly at ss_cold_hv and ss_rc_low (cmp_wrong_fr = 2, so the DAC output
+  measured after those decisions reads -79 uA of imbalance). The other four crossings decide every case
+  correctly, and the low-power comparator is right at all six. The same miss shows in the blocks bench at the
+  CI corners ss_cold and fs_cold (2 wrong) and sf_cold (1 wrong), so it is now held by a project goal
+  (comparator_decisions) and listed as pending, with its cause and two attempts in the failure note on the
+  comparator mirror bins. The modulator benches still meet their density, state and start-up rows
+  at those corners.
+* pm_lp_deg has no value at ff_hot_lv, as at ff_hot, for the cause given with the phase_margin_lp row in
+  the pending list.
+* The input-stage gain error reads 3.7 % at ff_hot_lv, as at ff_hot (finding C3, pending).

@@ -26,36 +26,37 @@ v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 
 The table gives the figures of the design as committed, by corner. Unless a row says otherwise, each comes
 from the schematic netlists with junction areas and estimated wire loads, simulated in ngspice through
-`signoff run` on a clean clone (CI run of 2026-12-21, started 03:01), except the three integ rows, which come
-from `signoff sim ... integ` at each corner of the same netlists (2026-12-21, 03:54) because that CI run's own
-integ runs were stopped to save time. The integrator core is also drawn
-(si_core and gga, Magic, DRC and LVS clean). Its own row, phase_margin_extracted, comes from the extracted
-layout; the modulator benches do not use the extracted core yet (see `mod_extracted` in `signoff/pending`).
-No figure comes from a model, which is not built yet. The corners are tt, ss_cold (1.71 V, -20 °C), ff_hot
-(1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, -20 °C).
+`signoff run signoff/bundledelta.toml` in the working tree (2026-12-21, started 09:01), except offset, which
+comes from `signoff sim ... offset --corner ss_cold --samples 30` after its testbench was changed to start
+with the supplies at their level (same day, 09:55). The integrator core is also drawn (si_core and gga,
+Magic, DRC and LVS clean). Its own row, phase_margin_extracted, comes from the extracted layout in
+`signoff run signoff/si_core.toml`; the modulator benches do not use the extracted core yet (see
+`mod_extracted` in `signoff/pending`). No figure comes from a model, which is not built yet. The corners are
+tt, ss_cold (1.71 V, -20 °C), ff_hot (1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, -20 °C).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| density_lp_tt, ones density +5 µA minus -5 µA | 0.44 to 0.56 | 0.492 | | met |
-| density_lp | 0.44 to 0.56 | 0.492 | 0.492 to 0.531 over the corners | met |
-| density_fr_tt, +20 µA minus -20 µA | 0.44 to 0.56 | 0.508 | | met |
-| density_fr | 0.44 to 0.56 | 0.508 | 0.500 to 0.523 over the corners | met |
-| states_fr, largest state | ≤ 2 FS | 1.68 | 1.81 (fs_cold) | met |
-| states_lp | ≤ 2 FS | 1.40 | 1.98 (fs_cold) | met |
-| power_fr | ≤ 1.2 mW | 1.013 mW | | met |
-| power_lp | ≤ 0.35 mW | 0.281 mW | | met |
-| startup_fr | ≤ 32 clocks | 12 | 21 (sf_cold) | met |
-| startup_lp | ≤ 32 clocks | 10 | 151 (sf_cold) | pending |
-| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.21 µA | met |
-| offset_stretch | ≤ 1.5 µA | | 2.21 µA | stretch, not met |
-| gain_error (integ) | ≤ 3 % | 4.20 % | 4.27 % (fs_cold) | pending |
-| settle_error (integ) | ≤ 0.1 % | 0.029 % | 0.097 % (ss_cold) | met |
+| density_lp_tt, ones density +5 µA minus -5 µA | 0.44 to 0.56 | 0.500 | | met |
+| density_lp | 0.44 to 0.56 | 0.500 | 0.492 to 0.531 over the corners | met |
+| density_fr_tt, +20 µA minus -20 µA | 0.44 to 0.56 | 0.516 | | met |
+| density_fr | 0.44 to 0.56 | 0.516 | 0.508 to 0.523 over the corners | met |
+| states_fr, largest state | ≤ 2 FS | 1.59 | 1.75 (ff_hot) | met |
+| states_lp | ≤ 2 FS | 1.53 | 1.79 (sf_cold) | met |
+| power_fr | ≤ 1.2 mW | 1.015 mW | | met |
+| power_lp | ≤ 0.35 mW | 0.279 mW | | met |
+| startup_fr | ≤ 32 clocks | 11 | 15 (fs_cold) | met |
+| startup_lp | ≤ 32 clocks | 9 | 18 (fs_cold) | met |
+| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.41 µA | met |
+| offset_stretch | ≤ 1.5 µA | | 2.41 µA | stretch, not met |
+| gain_error (integ) | ≤ 3 % | 1.46 % | 5.21 % (ss_cold), 3.99 % (ff_hot) | pending |
+| settle_error (integ) | ≤ 0.1 % | 0.029 % | 0.065 % (ff_hot) | met |
 | settle_time (fine_end_ns) | ≤ 26 ns | 25.03 ns | 25.10 ns (ss_cold) | met |
-| phase_margin_fr (loop) | ≥ 55° | 58.4° | 56.1° (ff_hot) | met |
-| phase_margin_lp (loop) | ≥ 55° | 75.1° | no value at ff_hot | pending |
+| phase_margin_fr (loop) | ≥ 55° | 58.2° | 57.5° (fs_cold) | met |
+| phase_margin_lp (loop) | ≥ 55° | 75.0° | no value at ff_hot | pending |
 | phase_margin_extracted (core_loop, extracted layout) | ≥ 55° | 59.7° | 59.7° (tt) | met |
-| input_gain_error, project goal (blocks) | ≤ 1 % | 0.87 % | 7.33 % (sf_cold) | pending |
-| vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 98.2° FR, 93.2° LP | 96.3° FR, 92.6° LP (ff_hot) | met |
+| input_gain_error, project goal (blocks) | ≤ 1 % | 0.94 % | 8.71 % (sf_cold) | pending |
+| comparator_decisions, project goal (blocks) | 0 wrong | 0 | 2 (ss_cold, fs_cold) | pending |
+| vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 98.3° FR, 93.2° LP | 96.5° FR, 92.7° LP (ff_hot) | met |
 | sndr_fr, sndr_lp, agreement_fr, agreement_lp | | | | not built |
 | decimator rows | | | | not built |
 
