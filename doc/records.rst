@@ -131,11 +131,10 @@ reports it as a positive magnitude) and its figures are discarded.
 --------------------
 
 The table gives the CPU time of one run of each bench, which ``signoff run`` repeats at every corner (offset:
-30 mismatch samples at ss_cold). The figures are from ``signoff run signoff/bundledelta.toml`` in the working
-tree (2026-12-21, started 09:01), in which the corner-crossing record and two other simulations shared the
-8 cores, so they read high: the modulator runs took 950 s (mod_lp) and 1102 s (mod_fr) at tt the same
-morning with about six other runs beside them. The modulator figures are the cpu_s that mod_post prints, the
-others the elapsed time of each run.
+30 mismatch samples at ss_cold). The figures are from ``.ci/run`` on a clean clone of commit 351e173 with an
+empty HOME (2026-12-21, started 10:13), alone on this 8-core machine with eight runs at a time. The modulator
+figures are the cpu_s that mod_post prints, the others the elapsed time of each run. The same modulator runs
+took 950 s (mod_lp) and 1102 s (mod_fr) at tt earlier that morning with about six other runs beside them.
 
 .. list-table::
    :header-rows: 1
@@ -145,46 +144,48 @@ others the elapsed time of each run.
      - Runs in CI
      - Note
    * - mod_lp
-     - 1521 to 1746
+     - 1185 to 1478
      - 5
      - 217 to 249 time points a clock with bypass and the 5 ns step (about 400 with 1 ns)
    * - mod_fr
-     - 1419 to 1619
+     - 1201 to 1304
      - 5
      - 255 to 268 time points a clock, with bypass
    * - integ
-     - 1198
+     - 855 to 874
      - 5
      - full rate and low power, 0.05 ns maximum step
    * - offset
-     - 136
+     - 133 to 185
      - 30
      -
    * - blocks
-     - 191
+     - 112 to 127
      - 5
      -
    * - loop
-     - 48
+     - 22 to 25
      - 5, and 5 more for the planted fault
      - ten held cases
    * - bias_vbcg
-     - 9
+     - 5 to 6
      - 5
      -
-   * - core_loop (si_core configuration)
-     - 3
-     - 5, and 5 more for the layout fault
-     - extracted core
+   * - si_core configuration
+     - 32 in all
+     - 1
+     - DRC, LVS, extraction, core_loop at five corners and the layout fault
 
-The specification part of that run took 3734 s. Two changes cut the modulator benches by about a third:
-``bypass=1``, which skips the bias devices whose terminals have not moved, and a 5 ns maximum step in low
-power, which became safe once clkgen's flip-flops stopped writing the slave back into the master keeper
-(failure note on the low-power clock stop). The planted circuit fault now reruns loop at the five corners
-(30 s in all) instead of a whole mod_fr. integ's warm-up is set by the summing node's recovery after
-power-up and offset's reading window by its pattern, so neither was shortened. Summed, a CI run still needs
-roughly 300 CPU minutes, over the budget of 190 CPU minutes and 35 minutes on 8 cores, and a 2-core machine
-would exceed CI's 120 minutes. This stays open as ``ci_two_cores`` in the pending list.
+``.ci/run`` printed a wall time of 3135 s (52 minutes) and a CPU time of 22542 s (375 minutes); the
+specification part of the modulator's sign-off took 3042 s. Two changes cut the modulator benches by about a
+third against the clean-clone CI run started at 03:01 the same day (mod_lp 2381 to 3148 s and mod_fr 1756 to
+1947 s, with other simulations sharing the machine): ``bypass=1``, which skips the bias devices whose terminals have not moved, and a 5 ns maximum
+step in low power, which became safe once clkgen's flip-flops stopped writing the slave back into the master
+keeper (failure note on the low-power clock stop). The planted circuit fault now reruns loop at the five
+corners (31 s in all) instead of a whole mod_fr, so the serial tail is gone. integ's warm-up is set by the
+summing node's recovery after power-up and offset's reading window by its pattern, so neither was shortened.
+The run is still over the budget of 190 CPU minutes and 35 minutes on 8 cores, and a 2-core machine would
+exceed CI's 120 minutes. This stays open as ``ci_two_cores`` in the pending list.
 
 1.5 Corner crossings (make record-crossings)
 --------------------------------------------

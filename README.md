@@ -28,7 +28,9 @@ The table gives the figures of the design as committed, by corner. Unless a row 
 from the schematic netlists with junction areas and estimated wire loads, simulated in ngspice through
 `signoff run signoff/bundledelta.toml` in the working tree (2026-12-21, started 09:01), except offset, which
 comes from `signoff sim ... offset --corner ss_cold --samples 30` after its testbench was changed to start
-with the supplies at their level (same day, 09:55). The integrator core is also drawn (si_core and gga,
+with the supplies at their level (same day, 09:55). The CI run on a clean clone of that design (10:13)
+printed the same figure for every row, offset included, and ended in SIGNOFF OPEN for the modulator and
+SIGNOFF PASS for the drawn core. The integrator core is also drawn (si_core and gga,
 Magic, DRC and LVS clean). Its own row, phase_margin_extracted, comes from the extracted layout in
 `signoff run signoff/si_core.toml`; the modulator benches do not use the extracted core yet (see
 `mod_extracted` in `signoff/pending`). No figure comes from a model, which is not built yet. The corners are
