@@ -58,7 +58,7 @@ rmon2   m2s    mon2  100
 * ---------------------------------------------------------------------------
 * A 3-bit counter clocked by the strobe, so the bit changes in the B half as
 * the comparator's would. Before start only q0 runs and the bit alternates,
-* which keeps y1 within 1 FS of where it powered up. The upper bits are
+* which keeps y1 within 1 FS of where it started. The upper bits are
 * released at the first bitclk rise after start with q0 low, so the pattern
 * begins on clock 1 or 2 after start; the measurement aligns on it.
 vrst    rsts   0     pwl(0 0 {start - 0.5n} 0 {start + 0.5n} {vdd})

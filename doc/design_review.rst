@@ -214,10 +214,11 @@ otherwise.
        master-slave gates of the project's own with the toggle fed from Q through an inverter, and every gate
        is one multi-finger device a side (194 MOSFETs down to 112). A 48-clock mod_lp cut at sf_cold gave 49
        bitclk edges in 49 (44 before), and mod_lp now converts at every corner (density 0.492 to 0.531).
-       A 2 ns step at tt still lost 6 edges in 80 clocks, because the slave node wrote back into the master
-       keeper's input, so each flip-flop now drives its keeper and its slave pass gate from separate
-       inverters (116 MOSFETs). The same cut keeps every edge at a 2 and a 5 ns step, and mod_lp runs at
-       5 ns.
+       A 2 ns step at tt still lost 6 edges in 80 clocks (a copy of mod_lp cut to 80 clocks, run in
+       ngspice), because the slave node wrote back into the master keeper's input, so each flip-flop now drives its keeper and its slave pass gate from separate
+       inverters (116 MOSFETs). The same cut keeps every edge at a 2 and a 5 ns step (``signoff sim ... mod_lp
+       --at measure=16`` at tt and sf_cold), and mod_lp runs at 5 ns, with every edge at all five corners in
+       the clean-clone CI run of 2026-12-21 10:13.
      - clkgen bench (edge counts), mod_lp at every corner.
    * - C9
      - integ_post passed with the A halves skipped, loop_post had no record that never crosses 0 dB and no test
