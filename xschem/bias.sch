@@ -460,3 +460,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2900 0 0 {name=C9 model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 740 2870 0 0 {name=l3051 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 740 2930 0 0 {name=l3052 sig_type=std_logic lab=vss}
 T {dominant pole of the replica loop, 1.9 pF} 780 2890 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 2520 2560 0 0 {name=C14 gnd=vss value=3f m=1}
+C {devices/lab_pin.sym} 2520 2550 0 1 {name=l3201 sig_type=std_logic lab=vlp}
+T {wiring} 2440 2610 0 0 0.2 0.2 {}
