@@ -18,7 +18,10 @@ set devices {
     MPB   pfet_01v8        0.5  2     1  1  vpc   vpc   vdd
     CPC   pfet_01v8        4    2     1  1  vdd   vpc   vdd
     SGP   pfet_01v8        2    0.15  1  1  gp    parkb vrp
-    MRP   pfet_01v8_lvt    6    0.35  6  6  vrp   vrp   vdd
+    MRP   pfet_01v8_lvt    4    0.35  4  4  rpd   vrp   vdd
+    MCP   pfet_01v8_lvt    4    0.35  4  4  rpe   vbf   rpd
+    MRF   pfet_01v8        2    2     1  1  rph   ibf   vdd
+    MDR   pfet_01v8        8    0.5   2  2  vrp   rph   vdd
     CIB   pfet_01v8        30   4     3  3  vdd   ibf   vdd
     CRN   pfet_01v8        40   4     4  4  vdd   vrn   vdd
 
@@ -32,6 +35,8 @@ set devices {
     MSR   nfet_01v8_lvt    2    0.5   1  1  dr    vgh   hn
     MHN   nfet_01v8_lvt    2    0.5   1  1  hn    hn    vss
     MRN   nfet_01v8_lvt    4    0.5   2  2  vrn   vrn   vss
+    MME   nfet_01v8        4    2     2  2  rpe   rpe   vss
+    MMA   nfet_01v8        2    2     1  1  rph   rpe   vss
     MND   nfet_01v8        2    2     1  1  snd   nb    vss
     MNE   nfet_01v8_lvt    2    0.5   1  1  nb    vnc   snd
     MNB   nfet_01v8        0.5  2     1  1  vnc   vnc   vss
@@ -44,41 +49,43 @@ set devices {
     RVB   res_high_po_0p35 0.35 100   3  3  vbf   vbcg  vss
     RIB   res_high_po_0p35 0.35 150   3  3  ibf   ibg   vss
     RNB   res_high_po_0p35 0.35 150   3  3  nbf   nb    vss
+    RZP   res_high_po_0p35 0.35 100   3  3  vrp   rpz   vss
 }
 
 # MIM capacitors: name  W  L  top  bottom (um)
 set capacitors {
     CVB   20   20   vbf   vss
     CLS   17   17   gp    gn
+    CCP   20   20   rph   rpz
 }
 
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
 # Rows from the top, each with its well and the net that biases it. The
-# clamp replica MSR sits beside MSER and the pair replica MRN beside the
-# gn cascode it copies.
+# clamp replica MSR sits beside MSER, the pair replica MRN beside the gn
+# cascode it copies, and the P replica MRP beside its cascode MCP.
 set rows {
     {nwell:vdd {SGP.0 MSX.0 MSC.0 MSX.1 MBD.0 MPR.0 MBM.0 MBC.0 MLM.0 MPB.0
                 CPC.0}}
-    {nwell:vdd {MRP.0 CIB.0 CRN.0}}
+    {nwell:vdd {MRP.0 MCP.0 MRF.0 MDR.0 CIB.0 CRN.0}}
     {nwell:x   {MCG.0}}
     {nwell:vgh {MSF.0}}
     {sub:vss   {SGN.0 MNS.0 MNC.0 MNS.1 MRN.0 MSER.0 MSR.0 MHN.0 MND.0 MNE.0
-                MNB.0 MNP.0}}
+                MNB.0 MNP.0 MME.0 MMA.0}}
     {sub:vss   {CNB.0 CRP.0 CNC.0}}
-    {sub:vss   {RVB.0 RIB.0 RNB.0}}
+    {sub:vss   {RVB.0 RIB.0 RNB.0 RZP.0}}
 }
 set mimrows {
-    {up {CLS CVB}}
+    {up {CLS CVB CCP}}
 }
 
 set ports {x gn gp vrn vrp park parkb vbcg ibg vdd vss}
 
 # Spines from the left, - an empty slot. x, gn and gp sit next to the rows,
 # apart from each other, to keep their tracks short.
-set spines {vss vdd vrn vrp m sx sn vgh dr hn vbf ibf nbf nb vnc vpc snd ibg
-            vbcg park parkb gp - gn - x}
+set spines {vss vdd vrn vrp m sx sn vgh dr hn vbf ibf nbf nb vnc vpc snd rpd
+            rpe rph rpz ibg vbcg park parkb gp - gn - x}
 
 # Quiet nets, given extra space from their neighbours
 set spaced {x gn gp}

@@ -185,12 +185,6 @@ C {devices/lab_pin.sym} 420 1280 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 1250 0 0 {name=l117 sig_type=std_logic lab=vrn}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {1:6 of the N memory at 2.5 uA} 440 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1250 0 0 {name=MRP L=0.35 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1220 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 1280 0 0 {name=l120 sig_type=std_logic lab=vrp}
-C {devices/lab_pin.sym} 780 1250 0 0 {name=l121 sig_type=std_logic lab=vrp}
-C {devices/lab_pin.sym} 820 1250 0 0 {name=l122 sig_type=std_logic lab=vdd}
-T {ibl termination, 1.5 x the 1:3 width for its lower Vsd} 840 1240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=CRN L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1220 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1280 0 0 {name=l124 sig_type=std_logic lab=vdd}
@@ -218,3 +212,49 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=CLS model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 1000 1470 0 0 {name=l139 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1000 1530 0 0 {name=l140 sig_type=std_logic lab=gn}
 T {3 x the P gate load, so gp follows gn} 1040 1490 0 0 0.15 0.15 {}
+T {P replica loop} 0 1670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1750 0 0 {name=MRP L=0.35 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1720 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1780 0 0 {name=l142 sig_type=std_logic lab=rpd}
+C {devices/lab_pin.sym} -20 1750 0 0 {name=l143 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 20 1750 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {1:3 of the P memory, drain at the x level} 40 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1750 0 0 {name=MCP L=0.35 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1720 0 0 {name=l145 sig_type=std_logic lab=rpd}
+C {devices/lab_pin.sym} 420 1780 0 0 {name=l146 sig_type=std_logic lab=rpe}
+C {devices/lab_pin.sym} 380 1750 0 0 {name=l147 sig_type=std_logic lab=vbf}
+C {devices/lab_pin.sym} 420 1750 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {MCG density, holds rpd near x} 440 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1750 0 0 {name=MME L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1720 0 0 {name=l149 sig_type=std_logic lab=rpe}
+C {devices/lab_pin.sym} 820 1780 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 1750 0 0 {name=l151 sig_type=std_logic lab=rpe}
+C {devices/lab_pin.sym} 820 1750 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {2:1 to MMA} 840 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1750 0 0 {name=MMA L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1720 0 0 {name=l153 sig_type=std_logic lab=rph}
+C {devices/lab_pin.sym} 1220 1780 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 1750 0 0 {name=l155 sig_type=std_logic lab=rpe}
+C {devices/lab_pin.sym} 1220 1750 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {half the replica current against MRF} 1240 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1750 0 0 {name=MRF L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1720 0 0 {name=l157 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1620 1780 0 0 {name=l158 sig_type=std_logic lab=rph}
+C {devices/lab_pin.sym} 1580 1750 0 0 {name=l159 sig_type=std_logic lab=ibf}
+C {devices/lab_pin.sym} 1620 1750 0 0 {name=l160 sig_type=std_logic lab=vdd}
+T {one finger of ibg, sets MRP at Iq / 3} 1640 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1750 0 0 {name=MDR L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1720 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2020 1780 0 0 {name=l162 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 1980 1750 0 0 {name=l163 sig_type=std_logic lab=rph}
+C {devices/lab_pin.sym} 2020 1750 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {carries ibl in triode, 30 mV of Vsd at ff_hot} 2040 1740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=CCP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1970 0 0 {name=l165 sig_type=std_logic lab=rph}
+C {devices/lab_pin.sym} 0 2030 0 0 {name=l166 sig_type=std_logic lab=rpz}
+T {Miller cap, 0.8 pF, 1.4 MHz crossover in low power} 40 1990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2000 0 0 {name=RZP L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 1970 0 0 {name=l167 sig_type=std_logic lab=rpz}
+C {devices/lab_pin.sym} 400 2030 0 0 {name=l168 sig_type=std_logic lab=vrp}
+C {devices/lab_pin.sym} 380 2000 0 0 {name=l169 sig_type=std_logic lab=vss}
+T {zero under the vrp pole, 80 deg and more} 440 1990 0 0 0.15 0.15 {}
