@@ -84,15 +84,20 @@ cw_copy copy   0     30f
 * ---------------------------------------------------------------------------
 * DC anchors
 * ---------------------------------------------------------------------------
-* The held gates and gp have no DC path while A coarse samples. These 1 Gohm
-* anchors give the operating point the charge a parking phase would leave
-* (B and gp on the replica levels) and are open circuits above 1 kHz.
-egp     gpset  0     vol='v(gn) + v(ibl1) - v(vrn)'
-rgp     gpset  gp    1g
-rnbc    xcore.nbc vrn 1g
-rpbc    xcore.pbc ibl1 1g
-rnbf    xcore.nbf vrn 1g
-rpbf    xcore.pbf ibl1 1g
+* The held gates and gp have no DC path while A coarse samples. These anchors
+* give the operating point the charge a parking phase would leave, as in the
+* loop testbench: B on the replica levels, and gp on vrp moved by the share
+* of the gn step that CLS passes against the P storage gates in full rate.
+* They are 1 Mohm because at 85 C the off switches on these nodes leak a few
+* nA, which against 1 Gohm leaves gp and the B gates where the leakage puts
+* them. Their corners lie below 0.5 MHz.
+.param share_fr = 0.66
+egp     gpset  0     vol='v(ibl1) + share_fr * (v(gn) - v(vrn))'
+rgp     gpset  gp    1meg
+rnbc    xcore.nbc vrn 1meg
+rpbc    xcore.pbc ibl1 1meg
+rnbf    xcore.nbf vrn 1meg
+rpbf    xcore.pbf ibl1 1meg
 
 .control
 set num_threads=1
