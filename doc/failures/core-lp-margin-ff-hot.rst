@@ -99,31 +99,54 @@ Attempts
    with the diode replica), but a settle error of 0.061 % and 1.23 %
    (0.029 % and 0.85 %). The likely cause, not traced, is that vrp now
    recovers from the parking steps through a loop of 1.4 MHz in low power
-   instead of through a diode. The change was not kept, because that sign-off
+   instead of through a diode. The first si_core sign-off of the change
    failed in core_loop at ff_hot: with -2 FS held the extracted loop
    started below 0 dB (gn 94 mV, gp 1.617 V), where the diode replica gave
-   71.33 deg. That testbench still anchors gp and the B gates through
-   1 Gohm, so at 85 C gp sits where the switch leakage of si_core puts it
+   71.33 deg. That testbench still anchored gp and the B gates through
+   1 Gohm, so at 85 C gp sat where the switch leakage of si_core put it
    (1.61 to 1.62 V with either replica, far above the 1.384 V that its own
-   anchor asks for). The diode replica ran vrp 38 mV lower in full rate
+   anchor asked for). The diode replica ran vrp 38 mV lower in full rate
    (1.716 V against 1.754 V), and the B pairs on it supplied the P current
-   that the held -2 FS needs. A scratch copy of core_loop at ff_hot with the
-   anchors of the loop testbench (1 Mohm, gp on vrp plus 0.66 of the gn
-   step) gave 66.61 deg with the new gga (-2 FS case 131.9 deg, -2.5 FS
-   case starting at +1.9 dB).
+   that the held -2 FS needs.
+
+   With core_loop anchored as the loop testbench is (see the note on the
+   core loop bench anchors), the si_core sign-off passed, with pm_fr of the
+   extracted core at 56.55 to 66.61 deg (ss_cold lowest, ff_hot 66.61). The
+   loop testbench figures above were reproduced. bias_vbcg gave 98.34 and
+   93.22 deg at tt and 96.48 and 92.70 deg at ff_hot (full rate and low
+   power). The integrator testbench, whose source has since been retimed
+   to change only in B halves, gave at tt a gain error of 0.99 % in both
+   modes and a settle error of 0.058 % in full rate and 1.23 % in low
+   power, and mod_lp at ff_hot a ones density of 0.523, a largest
+   state of 1.53 FS, 12 ready cycles and 0.304 mW. The integrator figures
+   against the diode replica on the same testbench are in the table below.
+
+   ========================  ===========  ===========
+   integ figure              diode        loop
+   ========================  ===========  ===========
+   gain error, tt            1.46 %       0.99 %
+   gain error, ff_hot        3.99 %       3.05 %
+   settle error, tt          0.029 %      0.058 %
+   settle error, ff_hot      0.065 %      0.065 %
+   low-power gain, tt        1.69 %       0.99 %
+   low-power gain, ff_hot    13.6 %       12.4 %
+   low-power settle, tt      0.85 %       1.23 %
+   low-power settle, ff_hot  0.21 %       1.78 %
+   ========================  ===========  ===========
+
+   The low-power settle error is not a row, but it grows by a factor of 8
+   at ff_hot, which fits the slower recovery of vrp named above.
 
 Fix
 ---
-Not fixed; best figure 75.0 deg at tt, no value at ff_hot. With the
-operating point defined, A coarse must carry the held 2 FS, plus 3 x 3.3 uA
-for the replica offset of the three other pairs, plus the P current that
-gp cannot turn off (about 4 uA), which reaches hn. Two parts remain. The P
-replica must run at the memory drain voltage, which attempt 4 does, but
-core_loop must first define its operating point by the circuit as the loop
-testbench does, or the si_core sign-off fails at ff_hot. And the
-testbench reads the held current at x, so with B on the replica levels A
-holds 2.66 FS when the case reads 2 FS at ff_hot; the held current of A
-alone is the quantity the margin target names.
+Attempt 4 together with the core_loop anchors meets the row: pm_lp 73.77 to
+78.70 deg over the five corners (ff_hot lowest) and pm_fr 56.73 to
+63.81 deg in the loop testbench. The margin of the extracted core at
+ss_cold drops from 59.72 to 56.55 deg with the replica loop, which leaves
+1.5 deg above the limit. The testbench still reads the held current at x,
+so with B on the replica levels A holds more than the case names (2.66 FS
+for 2 FS at ff_hot with the diode replica), and the held current of A alone
+is the quantity the margin target names.
 
 Run
 ---
@@ -132,5 +155,10 @@ operating-point and transient copies of it at ff_hot in low power, and
 scratch netlists with the changed anchors and bias. Attempt 4: signoff sim
 of loop at the five corners and of bias_vbcg at the five corners with the
 new gga schematic, of integ at tt with both replicas, operating-point
-copies of loop with +2 FS held in both modes, signoff run of signoff/si_core.toml, and operating-point and
-re-anchored copies of core_loop at ff_hot (extracted).
+copies of loop with +2 FS held in both modes, signoff run of
+signoff/si_core.toml, and operating-point and re-anchored copies of
+core_loop at ff_hot (extracted). With the core_loop anchors: signoff run of
+signoff/si_core.toml, signoff sim of loop at the five corners, of
+bias_vbcg and integ at tt and ff_hot, and of mod_lp at ff_hot, and of integ
+at tt and ff_hot with the diode replica, all on the schematic except the
+si_core sign-off.
