@@ -609,6 +609,14 @@ foreach net [array names spine_y] {
 # Output
 # ---------------------------------------------------------------------------
 select top cell
+
+# Device cells take the name of this cell. The generator names them by a
+# short hash of their parameters, which gives gga's cells of other sizes the
+# same names, and both scripts write into one folder.
+foreach child [cellname list children $cell] {
+    cellname rename $child ${cell}_$child
+}
+
 file mkdir $outdir
 cd $outdir
 writeall force
