@@ -69,8 +69,11 @@ xdec    bitclk bit 0 0 vddd vddd decq sky130_fd_sc_hd__dfxtp_1
 
 * Densities and states need no tighter tolerance than the default; the
 * integrator benches keep 1e-4. KLU is the faster solver for this size, and
-* bypass skips the bias devices whose terminals have not moved.
-.option reltol=1e-3 klu bypass=1
+* bypass skips the bias devices whose terminals have not moved. trtol=20
+* lets the step grow after the clock edges (about 205 points a clock against
+* 257). mod_lp keeps the default, because with 1.5 ns edges one step there
+* crossed a whole ph_h edge and lost a toggle.
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 trtol=20 klu bypass=1
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ L = 100 um), which puts the zero near 0.35 MHz, below the crossover in both
 modes, with MDR at 8 um. The replica loop, read with a voltage probe at the
 gate of MRP in copies of benches/loop.spice, then had 80 to 102 deg at
 crossovers of 11 to 27 MHz in full rate and 78 to 88 deg at 0.5 to 1.6 MHz
-in low power over the five corners. The loop itself was not kept (see the
+in low power over the five corners. The loop is part of the gga (see the
 note on the low-power loop margin at ff_hot, attempt 4).
 
 Run
