@@ -54,30 +54,6 @@ vmon2   m2s    0     0.9
 rmon2   m2s    mon2  100
 
 * ---------------------------------------------------------------------------
-* DAC pattern
-* ---------------------------------------------------------------------------
-* A 3-bit counter clocked by the strobe, so the bit changes in the B half as
-* the comparator's would. Before start only q0 runs and the bit alternates,
-* which keeps y1 within 1 FS of where it started. The upper bits are
-* released at the first bitclk rise after start with q0 low, so the pattern
-* begins on clock 1 or 2 after start; the measurement aligns on it.
-vrst    rsts   0     pwl(0 0 {start - 0.5n} 0 {start + 0.5n} {vdd})
-rrst    rsts   rstn  100
-xsync   bitclk arm rstn 0 0 vddd vddd run sky130_fd_sc_hd__dfrtp_1
-xarm    d0 run 0 0 vddd vddd arm sky130_fd_sc_hd__or2_1
-xq0     strobe d0 0 0 vddd vddd q0 sky130_fd_sc_hd__dfxtp_1
-xq1     strobe d1 run 0 0 vddd vddd q1 sky130_fd_sc_hd__dfrtp_1
-xq2     strobe d2 run 0 0 vddd vddd q2 sky130_fd_sc_hd__dfrtp_1
-xd0     q0 0 0 vddd vddd d0 sky130_fd_sc_hd__inv_1
-xd1     q0 q1 0 0 vddd vddd d1 sky130_fd_sc_hd__xor2_1
-xc01    q0 q1 0 0 vddd vddd c01 sky130_fd_sc_hd__and2_1
-xd2     q2 c01 0 0 vddd vddd d2 sky130_fd_sc_hd__xor2_1
-xbit    q0 q1 q2 0 0 vddd vddd pbit sky130_fd_sc_hd__xnor3_1
-xbitb   q0 q1 q2 0 0 vddd vddd pbitb sky130_fd_sc_hd__xor3_1
-rbit    pbit   bit   100
-rbitb   pbitb  bitb  100
-
-* ---------------------------------------------------------------------------
 * integ1 with its input stage, DAC, bias and clocks; integ2 and cmp as load
 * ---------------------------------------------------------------------------
 xclk    ph_c ph_f ph_h mode ca cab fa fab cb cbb fb fbb park parkb bitclk selb strobe lp lpb
@@ -91,6 +67,44 @@ xint1   x1 cmpin oa2_1 ob1_1 dump ca cab fa fab cb cbb fb fbb park parkb lp lpb
 xint2   x2 cmpin cmpin ob1_2 dump ca cab fa fab cb cbb fb fbb park parkb lp lpb
 +       vbcg ibg2 ibl2 vdd 0 si_integrator
 xcmp    cmpin strobe cbit cbitb vbcg ibc vdd 0 cmp
+
+* ---------------------------------------------------------------------------
+* DAC pattern
+* ---------------------------------------------------------------------------
+* The pattern is retimed by a flip-flop on the strobe, so the bit changes in
+* the B half as the comparator's does, whichever half clkgen powers up in.
+* The source changes once a clock, midway between the strobes of halves 10
+* and 11, so each strobe takes one value whichever of them falls in a B half,
+* and the pattern reaches the first A half after start. Before that the bit
+* alternates from 1 in the first A half, where reset holds the flip-flop,
+* which keeps y1 within 1 FS of its operating point. The bit is Q_N, so the
+* source carries the inverted pattern.
+*
+* These devices follow the blocks in the deck so that they take no mismatch
+* draws ahead of them, and a change here leaves every sample's draw alone.
+.param tbit = {10 * half + 12.75n + half / 2}
+vpat    ppat   0     pwl(0 0
++ {tbit - 5 * period} 0 {tbit - 5 * period + edge} {vdd}
++ {tbit - 4 * period} {vdd} {tbit - 4 * period + edge} 0
++ {tbit - 3 * period} 0 {tbit - 3 * period + edge} {vdd}
++ {tbit - 2 * period} {vdd} {tbit - 2 * period + edge} 0
++ {tbit - period} 0 {tbit - period + edge} {vdd} {tbit} {vdd} {tbit + edge} 0
++ {tbit + period} 0 {tbit + period + edge} {vdd}
++ {tbit + 3 * period} {vdd} {tbit + 3 * period + edge} 0
++ {tbit + 4 * period} 0 {tbit + 4 * period + edge} {vdd}
++ {tbit + 5 * period} {vdd} {tbit + 5 * period + edge} 0
++ {tbit + 7 * period} 0 {tbit + 7 * period + edge} {vdd}
++ {tbit + 8 * period} {vdd} {tbit + 8 * period + edge} 0
++ {tbit + 9 * period} 0 {tbit + 9 * period + edge} {vdd}
++ {tbit + 11 * period} {vdd} {tbit + 11 * period + edge} 0
++ {tbit + 12 * period} 0 {tbit + 12 * period + edge} {vdd}
++ {tbit + 13 * period} {vdd} {tbit + 13 * period + edge} 0)
+rpat    ppat   pat   100
+vrst    prst   0     pwl(0 0 5n 0 {5n + edge} {vdd})
+rrst    prst   rstn  100
+xret    strobe pat rstn 0 0 vddd vddd pbitb pbit sky130_fd_sc_hd__dfrbp_1
+rbit    pbit   bit   100
+rbitb   pbitb  bitb  100
 
 * ---------------------------------------------------------------------------
 * Wire loads as in the top level
@@ -125,7 +139,9 @@ cw_vbcg    vbcg    0  20f
 
 * Densities and states need no tighter tolerance than the default; the
 * integrator benches keep 1e-4. KLU is the faster solver for this size.
-.option reltol=1e-3 klu
+* trtol and bypass keep their defaults, because loosening either moved the
+* reading by 0.05 to 0.24 uA.
+.option reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 
 .control
 set num_threads=1
