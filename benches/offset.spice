@@ -143,6 +143,12 @@ cw_vbcg    vbcg    0  20f
 * reading by 0.05 to 0.24 uA.
 .option reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 
+* The operating point starts clkgen with the A half first in every sample.
+* Left to the path of gmin stepping it picks either half, and the reading
+* follows the level y1 powers up at (sample 6 at ss_cold: 1.99 uA in this
+* state, 0.90 uA in the other).
+.ic v(xclk.csel)={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
