@@ -44,9 +44,12 @@ in the first A half as the counter's was, and the source changes midway
 between the strobes of halves 10 and 11, so the pattern reaches the first A
 half after the start in either state of clkgen. The deck also sets the cell
 select high at the operating point (``.ic`` on xclk.csel), which starts
-clkgen with the A half first in every sample. With both, samples 1, 2 and 6
-read 2.116, 1.609 and 1.994 uA against the counter's 2.114, 1.611 and
-1.993 uA, and y1 agreed with the counter's at every clock within 0.1 uA.
+clkgen with the A half first in every sample. With both, samples 1, 2, 6,
+25 and 29 read 2.118, 1.609, 1.994, 2.053 and 2.149 uA against the
+counter's 2.114, 1.611, 1.993, 2.049 and 2.138 uA, and in samples 1, 2 and
+6 y1 agreed with the counter's at every clock within 0.13 uA. Without the
+set, sample 10 also powered up with the B half first and read
+0.964 uA against 1.746 uA with it.
 
 The flip-flop is placed after the blocks in the deck. The counter's devices
 took mismatch draws ahead of the blocks, so removing them gives every
@@ -55,9 +58,9 @@ blocks for that reason.
 
 Run
 ---
-Copies of the offset deck at ss_cold, mismatch samples 1, 2 and 6, run by
-ngspice in a scratch folder and read by scripts/offset_post.tcl: the counter
-after the blocks, the flip-flop without reset, the flip-flop with reset,
-and the flip-flop with reset and the cell select set. The samples of the
+Copies of the offset deck at ss_cold, mismatch samples 1, 2, 6, 25 and 29,
+run by ngspice in a scratch folder and read by scripts/offset_post.tcl: the
+counter after the blocks, the flip-flop without reset, the flip-flop with
+reset, and the flip-flop with reset and the cell select set. The samples of the
 committed deck are from ``signoff sim signoff/bundledelta.toml offset
 --corner ss_cold --samples 30``.
