@@ -8,13 +8,16 @@ bundledelta low power, +-5 uA DC from a supply ramp
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
+* The flip to the other polarity moves the states by one full scale, which
+* settles within a few clocks, so the second window needs a shorter lead-in.
 .param half    = 125n
 .param period  = {2 * half}
 .param edge    = 1.5n
 .param ramp    = 1u
 .param settle  = 24
+.param resettle = 8
 .param measure = 128
-.param clocks  = {2 * (settle + measure)}
+.param clocks  = {settle + resettle + 2 * measure}
 .param flip    = {ramp + (settle + measure) * period + 1n}
 .param tstop   = {ramp + (clocks + 1) * period - 1n}
 .param testpin = 1
@@ -23,6 +26,7 @@ bundledelta low power, +-5 uA DC from a supply ramp
 .csparam ramp    = {ramp}
 .csparam period  = {period}
 .csparam settle  = {settle}
+.csparam resettle = {resettle}
 .csparam measure = {measure}
 .csparam tstop   = {tstop}
 .csparam tmax    = {tmax}
@@ -93,6 +97,7 @@ echo "full_scale 10e-6"            > mod_setup.txt
 echo "start $&ramp"               >> mod_setup.txt
 echo "period $&period"            >> mod_setup.txt
 echo "settle $&settle"            >> mod_setup.txt
+echo "resettle $&resettle"        >> mod_setup.txt
 echo "measure $&measure"          >> mod_setup.txt
 .endc
 .end

@@ -135,8 +135,9 @@ proc modpost::measure {data settings} {
     set fullScale  [dict get $settings full_scale]
     set period     [dict get $settings period]
     set settle     [expr {int([dict get $settings settle])}]
+    set resettle   [expr {int([dict get $settings resettle])}]
     set window     [expr {int([dict get $settings measure])}]
-    set clocks     [expr {2 * ($settle + $window)}]
+    set clocks     [expr {$settle + $resettle + 2 * $window}]
 
     # Levels and edges
     set vddFinal [lindex $supply end]
@@ -166,7 +167,7 @@ proc modpost::measure {data settings} {
 
     # Measured windows
     set positive [list $settle [expr {$settle + $window - 1}]]
-    set negative [list [expr {2 * $settle + $window}] [expr {$clocks - 1}]]
+    set negative [list [expr {$settle + $window + $resettle}] [expr {$clocks - 1}]]
     set result [dict create]
     set largest 0.0
     set agree 0
@@ -236,7 +237,7 @@ proc modpost::measure {data settings} {
 # ---------------------------------------------------------------------------
 
 proc modpost::run {directory} {
-    set settings [settings [file join $directory mod_setup.txt] {full_scale start period settle measure}]
+    set settings [settings [file join $directory mod_setup.txt] {full_scale start period settle resettle measure}]
     set data [wave::read [file join $directory mod_wave.txt]]
     set result [measure $data $settings]
 

@@ -13,7 +13,7 @@ proc near {a b {tolerance 1e-9}} {
 }
 
 proc setup {{name mod_setup.txt}} {
-    modpost::settings [file join $::cases $name] {full_scale start period settle measure}
+    modpost::settings [file join $::cases $name] {full_scale start period settle resettle measure}
 }
 
 proc record {{name mod_wave.txt}} {
@@ -110,6 +110,14 @@ test edge-bitclk {bits taken at the B half edge are the complements} -body {
         [near [figure $data dens_neg $settings] [expr {5 / 7.0}]]
 } -result {1 1}
 
+test windows-resettle {a shorter second settle moves only the negative window} -body {
+    # settle 1, resettle 2: clocks 2 to 9 at +iin (5 ones, y1 = 2.5 FS at
+    # clock 2), clocks 12 to 19 at -iin (2 ones).
+    set settings [dict replace [setup] settle 1 resettle 2]
+    list [figure $base dens_pos $settings] [figure $base dens_neg $settings] \
+        [near [figure $base state_max_fs $settings] 2.5]
+} -result {0.625 0.25 1}
+
 # ---------------------------------------------------------------------------
 # Worst of, both orders
 # ---------------------------------------------------------------------------
@@ -158,6 +166,19 @@ test missing-run {a run folder without the record fails} -setup {
 } -returnCodes error -cleanup {
     removeDirectory modempty
 } -match glob -result {*cannot read*}
+
+test missing-resettle {a run whose settings lack the second settle fails} -setup {
+    set directory [makeDirectory modnoresettle]
+    file copy -force [file join $cases mod_setup_noresettle.txt] \
+        [file join $directory mod_setup.txt]
+    foreach name {mod_wave.txt mod_usage.txt} {
+        file copy -force [file join $cases $name] $directory
+    }
+} -body {
+    modpost::run $directory
+} -returnCodes error -cleanup {
+    removeDirectory modnoresettle
+} -match glob -result {*lacks resettle*}
 
 test garbled-settings {a word in place of a number fails} -body {
     setup mod_setup_garbled.txt
