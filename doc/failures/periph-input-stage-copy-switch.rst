@@ -57,6 +57,21 @@ the old gate. The 0.8 kOhm of the old gate compressed the copy by about
 remaining 0.8 % over B at ff_hot, with its drain within 4 mV of x1, is not
 explained.
 
+The second attempt read as follows at every corner (integ, full-rate part,
+schematic).
+
+=======  ======  ======  ======
+Corner   Gain    Settle  Fine
+         error   error   end
+         (%)     (%)     (ns)
+=======  ======  ======  ======
+tt       0.208   0.0577  25.028
+ss_cold  2.207   0.0659  25.095
+ff_hot   3.640   0.0663  24.980
+sf_cold  2.223   0.0610  25.084
+fs_cold  0.128   0.0307  25.039
+=======  ======  ======  ======
+
 The wide gate meets the row at ss_cold, but the miss at ff_hot grows, so
 the change is not kept. It should come back together with a fix of the
 input stage at ff_hot, which then also has the copy's 0.8 % to cover.
