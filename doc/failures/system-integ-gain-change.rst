@@ -105,7 +105,8 @@ At ff_hot most of the error is the input stage, whose diode-side cascode
 leaves its window there (see the note on the input stage's cascode bias).
 At ss_cold the input stage is within 0.3 % and the integrator itself holds
 2.9 % too little, so the cause there lies in the core or in the drain
-voltage of its ob1 copy, and it is not traced yet.
+voltage of its ob1 copy. A later trace found it in the ob1 copy and the
+switch that takes it to x2 (see the note on the ob1 copy switch).
 
 Attempts on the remaining miss, each read by integ, schematic:
 
