@@ -8,14 +8,14 @@ bundledelta full rate, +-20 uA DC from a supply ramp
 * ---------------------------------------------------------------------------
 * Timing
 * ---------------------------------------------------------------------------
-* The flip to the other polarity moves the states by one full scale, which
-* settles within a few clocks, so the second window needs a shorter lead-in.
+* The flip to the other polarity swings the states close to 2 FS for about
+* ten clocks (low power, sf_cold), so the second window keeps a full lead-in.
 .param half    = 31.25n
 .param period  = {2 * half}
 .param edge    = 0.375n
 .param ramp    = 1u
 .param settle  = 24
-.param resettle = 8
+.param resettle = 24
 .param measure = 128
 .param clocks  = {settle + resettle + 2 * measure}
 .param flip    = {ramp + (settle + measure) * period + 1n}
