@@ -187,8 +187,9 @@ otherwise.
      - Serious
      - integ runs a low-power case (10 uA full scale, 48/48/20 ns phases) and prints its own figures; loop_post
        prints every case, and a case without a margin leaves only its own row without a figure. The low-power
-       case reads a gain error of 0.58 to 13.8 % and a settling error of 0.29 to 2.4 % over the corners, which
-       no row holds yet.
+       case reads a gain error of 1.1 to 12.9 % and a settling error of 0.55 to 1.74 % over the corners, which
+       no row holds yet (integ at the five corners with the gga's P replica loop, schematic, 2026-12-21). With
+       that loop phase_margin_lp has a value at every corner (73.8 deg at ff_hot, loop, schematic).
      - integ (``*_lp_*`` figures), loop, tests/loop_post.test.
    * - C6
      - The N memory gate capacitors were tied to vdd and the P ones to vss, so held currents followed supply
@@ -196,7 +197,8 @@ otherwise.
      - Serious
      - Every storage capacitor is a MIM to its own device's source rail. A 20 mV step on vdd during a hold
        moved the held current by 20.2 uA before and by 1.78 uA after at tt (0.08 to 5.48 uA over the
-       corners).
+       corners). With the gga's P replica loop it reads 0.74 uA at tt and 0.02 to 1.72 uA over the corners
+       (integ, schematic, 2026-12-21).
      - integ (hold_supply_ua).
    * - C7
      - vbcg was an NMOS diode voltage, so x sat at 1.15 V (ss_cold), 1.13 V (sf_cold) and 0.70 V (ff_hot).

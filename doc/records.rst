@@ -131,10 +131,9 @@ reports it as a positive magnitude) and its figures are discarded.
 --------------------
 
 The table gives the CPU time of one run of each bench, which ``signoff run`` repeats at every corner (offset:
-30 mismatch samples at ss_cold). The figures are from ``.ci/run`` on a clean clone of commit 351e173 with an
-empty HOME (2026-12-21, started 10:13), alone on this 8-core machine with eight runs at a time. The modulator
-figures are the cpu_s that mod_post prints, the others the elapsed time of each run. The same modulator runs
-took 950 s (mod_lp) and 1102 s (mod_fr) at tt earlier that morning with about six other runs beside them.
+30 mismatch samples at ss_cold). The figures are from ``.ci/run`` on a clean clone of commit acc1548 with an
+empty HOME (2026-12-21, started 15:58), alone on this 8-core machine with eight runs at a time. The modulator
+figures are the cpu_s that mod_post prints, the others the elapsed time of each run folder.
 
 .. list-table::
    :header-rows: 1
@@ -144,48 +143,49 @@ took 950 s (mod_lp) and 1102 s (mod_fr) at tt earlier that morning with about si
      - Runs in CI
      - Note
    * - mod_lp
-     - 1185 to 1478
+     - 1224 to 1630
      - 5
-     - 217 to 249 time points a clock with bypass and the 5 ns step (about 400 with 1 ns)
+     - 224 to 264 time points a clock, 5 ns maximum step, default trtol
    * - mod_fr
-     - 1201 to 1304
+     - 936 to 995
      - 5
-     - 255 to 268 time points a clock, with bypass
+     - about 205 time points a clock with trtol=20
    * - integ
-     - 855 to 874
+     - 1109 to 1173
      - 5
-     - full rate and low power, 0.05 ns maximum step
+     - full rate and low power, 0.1 ns maximum step in full rate
    * - offset
-     - 133 to 185
+     - 108 to 141
      - 30
-     -
+     - one retimed flip-flop in place of the kit-cell counter
    * - blocks
-     - 112 to 127
+     - 145 to 172
      - 5
      -
    * - loop
-     - 22 to 25
+     - 30 to 37
      - 5, and 5 more for the planted fault
      - ten held cases
    * - bias_vbcg
-     - 5 to 6
+     - 10 to 12
      - 5
      -
    * - si_core configuration
-     - 32 in all
+     - 55 in all
      - 1
      - DRC, LVS, extraction, core_loop at five corners and the layout fault
 
-``.ci/run`` printed a wall time of 3135 s (52 minutes) and a CPU time of 22542 s (375 minutes); the
-specification part of the modulator's sign-off took 3042 s. Two changes cut the modulator benches by about a
-third against the clean-clone CI run started at 03:01 the same day (mod_lp 2381 to 3148 s and mod_fr 1756 to
-1947 s, with other simulations sharing the machine): ``bypass=1``, which skips the bias devices whose terminals have not moved, and a 5 ns maximum
-step in low power, which became safe once clkgen's flip-flops stopped writing the slave back into the master
-keeper (failure note on the low-power clock stop). The planted circuit fault now reruns loop at the five
-corners (31 s in all) instead of a whole mod_fr, so the serial tail is gone. integ's warm-up is set by the
-summing node's recovery after power-up and offset's reading window by its pattern, so neither was shortened.
-The run is still over the budget of 190 CPU minutes and 35 minutes on 8 cores, and a 2-core machine would
-exceed CI's 120 minutes. This stays open as ``ci_two_cores`` in the pending list.
+``.ci/run`` printed a wall time of 3272 s (54 minutes) and a CPU time of 22226 s (370 minutes); the
+specification part of the modulator's sign-off took 3158 s. Against the run of commit 351e173 the same
+morning (3135 s and 22542 s), mod_fr fell from 1201 to 1304 s a run and offset from 133 to 185 s a sample,
+but mod_lp (1185 to 1478 s then) and integ (855 to 874 s then) read longer, with the gga's P replica loop
+in both integrators and the machine loaded to eight runs for the whole spec part. The low-power deck keeps
+the default step control, because ``trtol=20`` let one step cross a whole ph_h edge and lose a toggle
+(failure note on the modulator step control), and integ keeps its ramped start and warm-up, because a start
+from the operating point read its steps on the gate-drive tail (failure note on the integ start). In this
+run integ's five runs were the last to finish. The run is still over the budget
+of 190 CPU minutes and 35 minutes on 8 cores, and a 2-core machine would exceed CI's 120 minutes. This stays
+open as ``ci_two_cores`` in the pending list.
 
 1.5 Corner crossings (make record-crossings)
 --------------------------------------------

@@ -25,12 +25,9 @@ v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 ## Results
 
 The table gives the figures of the design as committed, by corner. Unless a row says otherwise, each comes
-from the schematic netlists with junction areas and estimated wire loads, simulated in ngspice through
-`signoff run signoff/bundledelta.toml` in the working tree (2026-12-21, started 09:01), except offset, which
-comes from `signoff sim ... offset --corner ss_cold --samples 30` after its testbench was changed to start
-with the supplies at their level (same day, 09:55). The CI run on a clean clone of that design (10:13)
-printed the same figure for every row, offset included, and ended in SIGNOFF OPEN for the modulator and
-SIGNOFF PASS for the drawn core. The integrator core is also drawn (si_core and gga,
+from the schematic netlists with junction areas and estimated wire loads, simulated in ngspice by `.ci/run`
+on a clean clone of commit acc1548 with an empty HOME (2026-12-21, started 15:58), which ended in SIGNOFF OPEN
+for the modulator and SIGNOFF PASS for the drawn core. The integrator core is also drawn (si_core and gga,
 Magic, DRC and LVS clean). Its own row, phase_margin_extracted, comes from the extracted layout in
 `signoff run signoff/si_core.toml`; the modulator benches do not use the extracted core yet (see
 `mod_extracted` in `signoff/pending`). No figure comes from a model, which is not built yet. The corners are
@@ -38,24 +35,24 @@ tt, ss_cold (1.71 V, -20 °C), ff_hot (1.89 V, 85 °C), sf_cold and fs_cold (1.7
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| density_lp_tt, ones density +5 µA minus -5 µA | 0.44 to 0.56 | 0.500 | | met |
-| density_lp | 0.44 to 0.56 | 0.500 | 0.492 to 0.531 over the corners | met |
-| density_fr_tt, +20 µA minus -20 µA | 0.44 to 0.56 | 0.516 | | met |
-| density_fr | 0.44 to 0.56 | 0.516 | 0.508 to 0.523 over the corners | met |
-| states_fr, largest state | ≤ 2 FS | 1.59 | 1.75 (ff_hot) | met |
-| states_lp | ≤ 2 FS | 1.53 | 1.79 (sf_cold) | met |
-| power_fr | ≤ 1.2 mW | 1.015 mW | | met |
-| power_lp | ≤ 0.35 mW | 0.279 mW | | met |
-| startup_fr | ≤ 32 clocks | 11 | 15 (fs_cold) | met |
-| startup_lp | ≤ 32 clocks | 9 | 18 (fs_cold) | met |
-| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.41 µA | met |
-| offset_stretch | ≤ 1.5 µA | | 2.41 µA | stretch, not met |
-| gain_error (integ) | ≤ 3 % | 1.46 % | 5.21 % (ss_cold), 3.99 % (ff_hot) | pending |
-| settle_error (integ) | ≤ 0.1 % | 0.029 % | 0.065 % (ff_hot) | met |
-| settle_time (fine_end_ns) | ≤ 26 ns | 25.03 ns | 25.10 ns (ss_cold) | met |
-| phase_margin_fr (loop) | ≥ 55° | 58.2° | 57.5° (fs_cold) | met |
-| phase_margin_lp (loop) | ≥ 55° | 75.0° | no value at ff_hot | pending |
-| phase_margin_extracted (core_loop, extracted layout) | ≥ 55° | 59.7° | 59.7° (tt) | met |
+| density_lp_tt, ones density +5 µA minus -5 µA | 0.44 to 0.56 | 0.492 | | met |
+| density_lp | 0.44 to 0.56 | 0.492 | 0.492 to 0.523 over the corners | met |
+| density_fr_tt, +20 µA minus -20 µA | 0.44 to 0.56 | 0.508 | | met |
+| density_fr | 0.44 to 0.56 | 0.508 | 0.500 to 0.523 over the corners | met |
+| states_fr, largest state | ≤ 2 FS | 1.49 | 1.75 (fs_cold) | met |
+| states_lp | ≤ 2 FS | 1.37 | 1.71 (sf_cold) | met |
+| power_fr | ≤ 1.2 mW | 1.049 mW | | met |
+| power_lp | ≤ 0.35 mW | 0.273 mW | | met |
+| startup_fr | ≤ 32 clocks | 13 | 17 (fs_cold) | met |
+| startup_lp | ≤ 32 clocks | 9 | 14 (fs_cold) | met |
+| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.20 µA | met |
+| offset_stretch | ≤ 1.5 µA | | 2.20 µA | stretch, not met |
+| gain_error (integ) | ≤ 3 % | 0.99 % | 5.35 % (ss_cold), 3.57 % (sf_cold), 3.04 % (ff_hot) | pending |
+| settle_error (integ) | ≤ 0.1 % | 0.058 % | 0.066 % (ff_hot) | met |
+| settle_time (fine_end_ns) | ≤ 26 ns | 25.03 ns | 25.09 ns (ss_cold) | met |
+| phase_margin_fr (loop) | ≥ 55° | 57.9° | 56.7° (ff_hot) | met |
+| phase_margin_lp (loop) | ≥ 55° | 76.0° | 73.8° (ff_hot) | met |
+| phase_margin_extracted (core_loop, extracted layout) | ≥ 55° | 59.2° | 56.6° (ss_cold) | met |
 | input_gain_error, project goal (blocks) | ≤ 1 % | 0.94 % | 8.71 % (sf_cold) | pending |
 | comparator_decisions, project goal (blocks) | 0 wrong | 0 | 2 (ss_cold, fs_cold) | pending |
 | vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 98.3° FR, 93.2° LP | 96.5° FR, 92.7° LP (ff_hot) | met |
@@ -63,7 +60,7 @@ tt, ss_cold (1.71 V, -20 °C), ff_hot (1.89 V, 85 °C), sf_cold and fs_cold (1.7
 | decimator rows | | | | not built |
 
 The drawn core (pictures in `doc/si_core_layout.png` and `doc/gga_layout.png`) measures 30371 µm² for si_core
-and 22573 µm² for gga, from the same si_core sign-off run. Its memory rows interleave the A and B pairs and
+and 24376 µm² for gga, from the same si_core sign-off run. Its memory rows interleave the A and B pairs and
 their coarse and fine halves, with dummies at the row ends, and every storage-gate spine runs between rails of
 its own device's source supply.
 
