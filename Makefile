@@ -8,9 +8,9 @@ NETLIST := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout run test unit signoff pending clean
+.PHONY: all netlist layout merged run test unit signoff pending clean
 
-all: netlist layout
+all: netlist layout merged
 
 # ---------------------------------------------------------------------------
 # Netlists from the schematics
@@ -36,6 +36,20 @@ build/layout/%.mag: layout/%.tcl
 	@test -s $@
 
 # ---------------------------------------------------------------------------
+# Merged extraction of the drawn cells, simulated by every bench
+# ---------------------------------------------------------------------------
+MERGED := build/merged/si_core.spice build/merged/gga.spice
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.mag layout/extract.tcl scripts/merge_fingers.tcl
+	@mkdir -p build/merged
+	CELL=$* OUTDIR=build/merged magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/extract.tcl > build/merged/$*.log 2>&1
+	@test -s build/merged/$*.flat.spice
+	tclsh scripts/merge_fingers.tcl build/merged/$*.flat.spice $@
+
+# ---------------------------------------------------------------------------
 # Main job and tests
 # ---------------------------------------------------------------------------
 # signoff sim exits non-zero while a row of mod_fr has no figure yet (the
@@ -51,13 +65,20 @@ test: all unit signoff
 unit:
 	tclsh tests/all.tcl
 
-# Every configuration, whole; OPEN (all failures pending) passes, FAIL and ERROR stop
+# Every configuration, whole and side by side; OPEN (all failures pending)
+# passes, FAIL and ERROR stop. The logs are printed once every run has ended.
 signoff: all pending
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    start=$$(date +%s); \
-	    signoff run $$config || status=1; \
-	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( start=$$(date +%s); signoff run $$config > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.status; \
+	      echo "== $$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 pending:

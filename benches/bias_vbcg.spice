@@ -66,6 +66,8 @@ xcmp    hold strobe bit bitb vbcg_f ibc_f vdd 0 cmp
 
 cw_vbcg vbcg_f 0     20f
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

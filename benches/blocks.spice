@@ -195,6 +195,8 @@ xin_l    iin_l x1_l ob_l x2_l m1_l m2_l mon1_l mon2_l dump_l sel selb test_l vbc
 xdac_l   xd_l dump_l bit_l bitb_l sel selb range_l vbp_l vbpc_l vbn_l vbnc_l vdd_dac_l 0 dac
 xcmp_l   cin_l strobe_l bit_l bitb_l vbcg_l ibc_l vdd_cmp_l 0 cmp
 
+.option klu
+
 .control
 set num_threads=1
 save v(vbcg_f) v(vbcg_l) v(iin_f) v(iin_l) v(dump_f) v(dump_l) v(cin_f) v(cin_l)

@@ -99,6 +99,8 @@ rpbc    xcore.pbc ibl1 1meg
 rnbf    xcore.nbf vrn 1meg
 rpbf    xcore.pbf ibl1 1meg
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -178,7 +178,7 @@ cw_lp      lp      0  15f
 cw_lpb     lpb     0  15f
 cw_vbcg    vbcg    0  20f
 
-.option klu
+.option klu abstol=1e-10 vntol=1e-5
 
 .control
 set num_threads=1

@@ -130,8 +130,9 @@ that covers it. A cover marked *pending* belongs to a part that is not built yet
      - Serious
      - mod_fr and mod_lp are to run with the extracted si_core in both integrators, held to the same density
        and state limits and labelled as extracted.
-     - si_core and gga are drawn (``signoff/si_core.toml``: DRC, LVS, and core_loop on the extracted cells). The
-       modulator benches still run the schematic core; *pending* as ``mod_extracted`` with the extracted figures.
+     - si_core and gga are drawn (``signoff/si_core.toml``: DRC, LVS, and core_loop on the extracted cells), and
+       mod_fr and mod_lp, like every other bench, simulate their merged extraction in both integrators
+       (densities, states and start-up met at every corner, section 3, D7).
 
 2 Review of the first circuit
 =============================
@@ -233,3 +234,111 @@ The smaller findings were mended as well: ``make run`` judges the figures that m
 exit code of ``signoff sim``, the README names ``make unit`` as the quick test, the comment in mod_lp gives the
 reason for its 1 ns step, the failure note on offset mismatch gives the fix, and this table cites the records by title
 and section. The CI cost is still open (``ci_two_cores`` in the pending list).
+
+3 Review of the corners and the drawn core
+==========================================
+
+The design with its corners repaired and si_core and gga drawn was read again as at a design review, with
+short runs on scratch copies. The table lists its findings D1 to D14. Where a fix is not yet in the design,
+the row says so and the figure stands in ``signoff/pending`` or in these rows. Figures marked extracted come
+from the merged extraction of si_core and gga with the other blocks on their schematics, in the
+``signoff run`` of the modulator configuration of 2026-12-21 20:34 (a copy of the working tree with this
+change).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The noise bench gives 142 nA (FR) and 36 nA (LP) rms per sample at tt against 75 and 19 nA, an
+       estimate from .noise, about 58 dB of thermal SNR in both modes.
+     - Serious
+     - Not fixed yet.
+     - noise bench; *pending* as sndr_fr and sndr_lp, which come with the model.
+   * - D2
+     - Input-stage cascodes still hang from ri: input_gain_error 6.72 % (ss_cold), 5.30 % (ff_hot), 8.71 %
+       (sf_cold).
+     - Serious
+     - Not fixed yet.
+     - blocks, goal on input_gain_error, *pending*.
+   * - D3
+     - gain_error reads the input stage and a 4 kOhm ob1 steer switch as well as the integrator.
+     - Serious
+     - Not fixed yet. Extracted: 5.12 % at fs_cold and 4.80 % at ss_cold.
+     - integ, *pending*.
+   * - D4
+     - The low-power integrator does not settle (integ's LP case 1.1 to 12.9 % gain error, 0.55 to 1.74 %
+       settling), and no row holds it.
+     - Serious
+     - Not fixed yet.
+     - integ prints the LP figures; no goal yet.
+   * - D5
+     - The extracted core loses the loop margin with its real loads on x.
+     - Serious
+     - Not fixed yet. Extracted: phase_margin_fr 54.11 deg at ff_hot. The planted input-stage fault, which
+       that row caught on the schematic core, is no longer caught (failure note on the planted fault on the
+       extracted core).
+     - loop on the extracted core, *pending* with the fault.
+   * - D6
+     - The extracted twelve-finger core raises the gain error and the offset.
+     - Serious
+     - Not fixed yet. Extracted: gain_error 5.12 % (fs_cold), settle_error 1.72 % (ff_hot), offset 3.47 uA
+       worst of 30 samples at ss_cold.
+     - integ and offset on the extracted core, *pending*.
+   * - D7
+     - signoff's per-finger extraction doubles the CPU of every bench, and Magic's own merge writes
+       junction areas that ngspice multiplies by M again (x: 255.8 um2 against 20.9 um2).
+     - Serious
+     - ``make merged`` flattens each drawn cell in Magic, extracts capacitance with ``ext2spice cthresh 0.5``
+       and merges parallel fingers with scripts/merge_fingers.tcl, which writes the mean area and
+       perimeter with ``m`` and ``mult`` equal to the finger count (si_core 204 devices to 78, gga 110 to
+       41). The junction area on every net equals the per-finger extraction, and 97.6 % (si_core) and
+       98.1 % (gga) of the wiring capacitance is kept. Both configurations take it through ``extracted =``,
+       and the layout fault rebuilds it. Magic's merge divided by M was not used, because it breaks x, gn
+       and m in the gga (failure note on the junction areas of Magic's merged extraction).
+     - tests/merge_fingers.test; every bench of both configurations (mod_fr 961 to 1218 s of ngspice
+       analysis time a run, against 936 to 995 s on the schematic core); si_core configuration, SIGNOFF
+       PASS.
+   * - D8
+     - The gga's P replica loop has no stability case.
+     - Minor
+     - Not fixed yet.
+     - None yet.
+   * - D9
+     - settle_error is a lower bound where successive samples shrink slowly.
+     - Minor
+     - Not fixed yet.
+     - None yet.
+   * - D10
+     - core_loop takes tt bias voltages at every corner, and loop and core_loop hold their states through an
+       E source.
+     - Minor
+     - Not fixed yet.
+     - None yet.
+   * - D11
+     - The summing nodes follow iref and the resistor corner.
+     - Serious
+     - Not fixed yet.
+     - None yet.
+   * - D12
+     - Held currents follow vdd through the vbcg reference divider (0.28 uA for a 20 mV step at ss_cold).
+     - Serious
+     - Not fixed yet.
+     - integ prints hold_supply_ua; no goal yet.
+   * - D13
+     - The comparator's pending row named the wrong inputs; mirror families span model bins.
+     - Minor
+     - The pending row and the row's description now name the -FS, +-2 uA and +FS inputs that the blocks
+       bench counts. The circuit is not changed yet.
+     - blocks, goal on comparator_decisions, *pending*.
+   * - D14
+     - Records and covers out of date.
+     - Minor
+     - Section 1.4 of the records gives the CPU of each bench from the clean-clone CI of this change, read
+       from the operating system. The other sections are not rerun yet.
+     - *bundledelta records*.

@@ -15,7 +15,7 @@ if [ ${#need_apt[@]} -gt 0 ]; then
 fi
 
 # Tools of the chip machine image, which no registry serves
-for tool in signoff ngspice xschem; do
+for tool in signoff ngspice xschem magic; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is missing; it comes with the machine image, not from a package" >&2
         exit 1

@@ -48,8 +48,12 @@ sf_cold  65.14            64.41            78.36            75.52
 fs_cold  58.87            60.21            75.80            69.77
 =======  ===============  ===============  ===============  ===============
 
-ff_hot still misses the 55 deg limit with the extracted core, so the
-modulator benches stay on the schematic core. The remaining loss is on x.
+ff_hot still misses the 55 deg limit with the extracted core. The
+modulator benches stayed on the schematic core until the merged extraction
+(failure note on the junction areas of Magic's merged extraction) put the
+drawn core into every bench; the miss now stands in signoff/pending with
+the figure of that extraction (54.11 deg at ff_hot). The remaining loss is
+on x.
 With every wiring capacitor on x taken out of the extracted netlists, the
 loop bench at tt gives 59.66 deg, while taking out the wiring on the
 storage gates or on gn and gp lowers the margin (53.45 and 54.99 deg).

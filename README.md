@@ -24,40 +24,46 @@ v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 
 ## Results
 
-The table gives the figures of the design as committed, by corner. Unless a row says otherwise, each comes
-from the schematic netlists with junction areas and estimated wire loads, simulated in ngspice by `.ci/run`
-on a clean clone of commit acc1548 with an empty HOME (2026-12-21, started 15:58), which ended in SIGNOFF OPEN
-for the modulator and SIGNOFF PASS for the drawn core. The integrator core is also drawn (si_core and gga,
-Magic, DRC and LVS clean). Its own row, phase_margin_extracted, comes from the extracted layout in
-`signoff run signoff/si_core.toml`; the modulator benches do not use the extracted core yet (see
-`mod_extracted` in `signoff/pending`). No figure comes from a model, which is not built yet. The corners are
-tt, ss_cold (1.71 V, -20 °C), ff_hot (1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, -20 °C).
+The table gives the figures of the design as committed, by corner. Every bench simulates the integrator core
+(si_core and gga) from the merged extraction of its layout, with wiring capacitance, junction areas and
+mismatch per finger, and every other block (input stage, DAC, comparator, bias, clkgen) from its schematic
+with junction areas and estimated wire loads. The figures come from `signoff run signoff/bundledelta.toml`
+in ngspice, started 2026-12-21 20:34 on a copy of the working tree with this change, which ended in SIGNOFF
+FAIL only because the planted input-stage fault was not yet listed as pending; every other failure was
+listed. phase_margin_extracted comes from `signoff run signoff/si_core.toml` on the same extraction (SIGNOFF
+PASS, 2026-12-21 20:24). No figure comes from a model, which is not built yet. The corners are tt, ss_cold
+(1.71 V, -20 °C), ff_hot (1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, -20 °C).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | density_lp_tt, ones density +5 µA minus -5 µA | 0.44 to 0.56 | 0.492 | | met |
-| density_lp | 0.44 to 0.56 | 0.492 | 0.492 to 0.523 over the corners | met |
+| density_lp | 0.44 to 0.56 | 0.492 | 0.492 to 0.516 over the corners | met |
 | density_fr_tt, +20 µA minus -20 µA | 0.44 to 0.56 | 0.508 | | met |
-| density_fr | 0.44 to 0.56 | 0.508 | 0.500 to 0.523 over the corners | met |
-| states_fr, largest state | ≤ 2 FS | 1.49 | 1.75 (fs_cold) | met |
-| states_lp | ≤ 2 FS | 1.37 | 1.71 (sf_cold) | met |
-| power_fr | ≤ 1.2 mW | 1.049 mW | | met |
-| power_lp | ≤ 0.35 mW | 0.273 mW | | met |
-| startup_fr | ≤ 32 clocks | 13 | 17 (fs_cold) | met |
-| startup_lp | ≤ 32 clocks | 9 | 14 (fs_cold) | met |
-| offset, 30 samples at ss_cold | ≤ 3 µA | | 2.20 µA | met |
-| offset_stretch | ≤ 1.5 µA | | 2.20 µA | stretch, not met |
-| gain_error (integ) | ≤ 3 % | 0.99 % | 5.35 % (ss_cold), 3.57 % (sf_cold), 3.04 % (ff_hot) | pending |
-| settle_error (integ) | ≤ 0.1 % | 0.058 % | 0.066 % (ff_hot) | met |
-| settle_time (fine_end_ns) | ≤ 26 ns | 25.03 ns | 25.09 ns (ss_cold) | met |
-| phase_margin_fr (loop) | ≥ 55° | 57.9° | 56.7° (ff_hot) | met |
-| phase_margin_lp (loop) | ≥ 55° | 76.0° | 73.8° (ff_hot) | met |
-| phase_margin_extracted (core_loop, extracted layout) | ≥ 55° | 59.2° | 56.6° (ss_cold) | met |
-| input_gain_error, project goal (blocks) | ≤ 1 % | 0.94 % | 8.71 % (sf_cold) | pending |
-| comparator_decisions, project goal (blocks) | 0 wrong | 0 | 2 (ss_cold, fs_cold) | pending |
-| vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 98.3° FR, 93.2° LP | 96.5° FR, 92.7° LP (ff_hot) | met |
+| density_fr | 0.44 to 0.56 | 0.508 | 0.500 to 0.531 over the corners | met |
+| states_fr, largest state | ≤ 2 FS | 1.40 | 1.53 (sf_cold) | met |
+| states_lp | ≤ 2 FS | 1.33 | 1.38 (sf_cold) | met |
+| power_fr | ≤ 1.2 mW | 1.085 mW | | met |
+| power_lp | ≤ 0.35 mW | 0.281 mW | | met |
+| startup_fr | ≤ 32 clocks | 12 | 17 (sf_cold, fs_cold) | met |
+| startup_lp | ≤ 32 clocks | 11 | 18 (fs_cold) | met |
+| offset, 30 samples at ss_cold | ≤ 3 µA | | 3.47 µA, 13 samples over 3 µA | pending |
+| offset_stretch | ≤ 1.5 µA | | 3.47 µA | stretch, not met |
+| gain_error (integ) | ≤ 3 % | 1.26 % | 5.12 % (fs_cold), 4.80 % (ss_cold) | pending |
+| settle_error (integ) | ≤ 0.1 % | 0.189 % | 1.72 % (ff_hot), 0.112 % (ss_cold) | pending |
+| settle_time (fine_end_ns) | ≤ 26 ns | 25.11 ns | 25.19 ns (ss_cold) | met |
+| phase_margin_fr (loop) | ≥ 55° | 55.1° | 54.1° (ff_hot) | pending |
+| phase_margin_lp (loop) | ≥ 55° | 71.1° | 69.2° (ff_hot) | met |
+| phase_margin_extracted (core_loop) | ≥ 55° | 59.3° | 56.8° (ss_cold) | met |
+| input_gain_error, project goal (blocks, schematic blocks only) | ≤ 1 % | 0.94 % | 8.71 % (sf_cold) | pending |
+| comparator_decisions, project goal (blocks, schematic blocks only) | 0 wrong | 0 | 2 (ss_cold, fs_cold) | pending |
+| vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 99.7° FR, 93.8° LP | 97.7° FR, 93.2° LP (ff_hot) | met |
 | sndr_fr, sndr_lp, agreement_fr, agreement_lp | | | | not built |
 | decimator rows | | | | not built |
+
+On the schematic core, before this change, offset (2.20 µA), settle_error (0.066 %) and phase_margin_fr
+(56.7°) were met at every corner; the extracted core misses them, and they stay in `signoff/pending` with the
+extracted figures above until the core is redrawn. The planted input-stage fault, which phase_margin_fr
+caught on the schematic core, cannot be caught while that row misses without it, and is listed there too.
 
 The drawn core (pictures in `doc/si_core_layout.png` and `doc/gga_layout.png`) measures 30371 µm² for si_core
 and 24376 µm² for gga, from the same si_core sign-off run. Its memory rows interleave the A and B pairs and
@@ -73,7 +79,7 @@ Two commands set up a fresh machine of the project's kind (Debian with the chip 
 
 ```
 bash scripts/setup.sh      # Debian packages the project calls, checks of the image's tools
-make                       # netlists of the leaf schematics and layouts of the drawn core, into build/
+make                       # netlists of the leaf schematics, layouts and merged extraction of the drawn core
 ```
 
 `make run` runs the main job, the whole modulator on transistors at full rate and typical corner, and prints
@@ -94,9 +100,9 @@ listed in `signoff/pending` with its reason, and `make test` accepts it, while `
 |---|---|
 | `xschem/` | leaf schematics: si_core, gga, input_stage, dac, cmp, bias, clkgen |
 | `spice/` | hand-written levels: si_integrator, bundledelta |
-| `layout/` | Magic Tcl scripts that draw si_core and gga with the kit's device generators |
+| `layout/` | Magic Tcl scripts that draw si_core and gga with the kit's device generators, and their extraction |
 | `benches/` | ngspice decks: mod_fr, mod_lp, offset, integ, loop, blocks, bias_vbcg, core_loop, clkgen, noise, core_ports, record_finepair |
-| `scripts/` | Tcl measurement scripts, the crossings table and the set-up script |
+| `scripts/` | Tcl measurement scripts, the finger merge of the extraction, the crossings table and the set-up script |
 | `signoff/` | sign-off configurations (bundledelta, si_core), copies of the locked limits, pending list |
 | `records/` | configuration of the corner crossings, for the record outside CI |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
