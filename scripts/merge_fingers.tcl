@@ -6,6 +6,10 @@
 # carries the mean junction area and perimeter of its fingers with m and mult
 # equal to their count: ngspice multiplies the areas by m again, and the
 # kit's mismatch term divides by sqrt(l*w*mult).
+#
+# Magic writes the coupling capacitors in an order that changes from run to
+# run, and the order moves ngspice's solution by enough to flip a marginal
+# latch decision, so they are written sorted by their nets and renumbered.
 
 namespace eval merge {
     variable parameters {ad as pd ps}
@@ -69,7 +73,15 @@ proc merge::netlist {text} {
     set groups [dict create]
     set output {}
     set seen 0
+    set capacitors {}
     foreach line [lines $text] {
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> first second value]} {
+            if {[llength $capacitors] == 0} {
+                lappend output [list capacitors {}]
+            }
+            lappend capacitors [list {*}[lsort [list $first $second]] $value]
+            continue
+        }
         if {![is_transistor $line]} {
             lappend output [list line $line]
             continue
@@ -113,6 +125,14 @@ proc merge::netlist {text} {
         lassign $entry kind value
         if {$kind eq "line"} {
             lappend result $value
+            continue
+        }
+        if {$kind eq "capacitors"} {
+            set index 0
+            foreach capacitor [lsort -dictionary $capacitors] {
+                lappend result "C$index [join $capacitor { }]"
+                incr index
+            }
             continue
         }
         set group [dict get $groups $value]

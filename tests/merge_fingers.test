@@ -44,10 +44,10 @@ test merge-removed {merged fingers leave the netlist} -body {
     list [device_line $text X1] [device_line $text X2]
 } -result {{} {}}
 
-test merge-others {resistor, capacitor and subcircuit lines pass unchanged} -body {
+test merge-others {resistor and subcircuit lines pass unchanged, a capacitor keeps its nets} -body {
     set text [merge::netlist [read_case merge_flat.spice]]
     list [device_line $text X4] [device_line $text C0] [device_line $text .ends]
-} -result {{X4 g vdd sky130_fd_pr__res_high_po_0p35 l=20} {C0 x vss 1.5f} .ends}
+} -result {{X4 g vdd sky130_fd_pr__res_high_po_0p35 l=20} {C0 vss x 1.5f} .ends}
 
 test merge-weighted {a device that already has m counts m times} -body {
     set text "X0 a g b b sky130_fd_pr__nfet_01v8 ad=1 as=2 pd=3 ps=4 w=1 l=1 m=2\n"
@@ -70,5 +70,12 @@ test merge-missing {a missing input fails} -body {
 test merge-nolength {a transistor without l fails} -body {
     merge::netlist "X0 a g b b sky130_fd_pr__nfet_01v8 ad=1 as=2 w=1"
 } -returnCodes error -result {merge: X0 has no l}
+
+test merge-capacitors {capacitors come out in one order whatever order they come in} -body {
+    set device "X0 a g b b sky130_fd_pr__nfet_01v8 ad=1 as=2 pd=3 ps=4 w=1 l=1"
+    set one [merge::netlist "C7 x vss 1.5f\n$device\nC2 gn gp 20f\nC9 vdd a 0.7f"]
+    set other [merge::netlist "C0 vdd a 0.7f\nC1 gp gn 20f\n$device\nC5 x vss 1.5f"]
+    list [expr {$one eq $other}] [split $one "\n"]
+} -result {1 {{C0 a vdd 0.7f} {C1 gn gp 20f} {C2 vss x 1.5f} {X0 a g b b sky130_fd_pr__nfet_01v8 ad=1 as=2 pd=3 ps=4 w=1 l=1}}}
 
 cleanupTests

@@ -25,8 +25,8 @@ v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 ## Results
 
 The table gives the figures of the design as committed, by corner. Every bench simulates the integrator core
-(si_core and gga) from the merged extraction of its layout, with wiring capacitance, junction areas and
-mismatch per finger, and every other block (input stage, DAC, comparator, bias, clkgen) from its schematic
+(si_core and gga) from the merged extraction of its layout, with its wiring capacitance, the junction areas
+of every finger and mismatch scaled to each merged device's whole area, and every other block (input stage, DAC, comparator, bias, clkgen) from its schematic
 with junction areas and estimated wire loads. The figures come from `signoff run signoff/bundledelta.toml`
 in ngspice, started 2026-12-21 20:34 on a copy of the working tree with this change, which ended in SIGNOFF
 FAIL only because the planted input-stage fault was not yet listed as pending; every other failure was
