@@ -242,8 +242,8 @@ The design with its corners repaired and si_core and gga drawn was read again as
 short runs on scratch copies. The table lists its findings D1 to D14. Where a fix is not yet in the design,
 the row says so and the figure stands in ``signoff/pending`` or in these rows. Figures marked extracted come
 from the merged extraction of si_core and gga with the other blocks on their schematics, in the
-``signoff run`` of the modulator configuration of 2026-12-21 20:34 (a copy of the working tree with this
-change).
+clean-clone CI of commit dba9b14 (2026-12-21 22:26); the same figures came from an earlier ``signoff run``
+of the modulator configuration (20:34) whose netlists held the same capacitors in another order.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +339,7 @@ change).
    * - D14
      - Records and covers out of date.
      - Minor
-     - Section 1.4 of the records gives the CPU of each bench from the clean-clone CI of this change, read
-       from the operating system. The other sections are not rerun yet.
+     - Section 1.4 of the records gives the time of each bench's runs from the clean-clone CI of commit
+       dba9b14 and the CPU of the whole run from the operating system. The other sections are labelled as
+       schematic runs of earlier commits and are not rerun yet.
      - *bundledelta records*.

@@ -6,8 +6,10 @@ bundledelta records
 ====================
 
 The runs below are too long for CI or compare two runs, so they are make targets whose results are kept
-here. Every figure comes from the schematic netlists of the design as committed with this file, simulated in
-ngspice through ``signoff sim``.
+here, simulated in ngspice through ``signoff sim``. Sections 1.1, 1.2, 1.3 and 1.5 come from the schematic
+netlists of earlier commits, with the integrator core on its schematic, and were not rerun after the merged
+extraction of si_core and gga went into every bench; where a section names no commit, its commit was not
+recorded. Section 1.4 comes from the clean-clone CI of the design with the extracted core.
 
 1.1 Monitor pin in the product setting (make record-testpin)
 ------------------------------------------------------------
@@ -130,62 +132,65 @@ reports it as a positive magnitude) and its figures are discarded.
 1.4 Cost of a CI run
 --------------------
 
-The table gives the CPU time of one run of each bench, which ``signoff run`` repeats at every corner (offset:
-30 mismatch samples at ss_cold). The figures are from ``.ci/run`` on a clean clone of commit acc1548 with an
-empty HOME (2026-12-21, started 15:58), alone on this 8-core machine with eight runs at a time. The modulator
-figures are the cpu_s that mod_post prints, the others the elapsed time of each run folder.
+The table gives the time of one run of each bench, which ``signoff run`` repeats at every corner (offset:
+30 mismatch samples at ss_cold). The figures are from ``.ci/run`` on a clean clone of commit dba9b14 with an
+empty HOME (2026-12-21, started 22:26), alone on this 8-core machine, with the merged extraction of si_core
+and gga in every bench. Each is the elapsed time of the run's folder, from its deck to its last file. Every
+run is one ngspice thread and at most eight ran at a time on the eight cores, so the elapsed time stands
+close to the run's CPU time; the CPU of the whole run comes from the operating system below.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU s per run
+     - Seconds a run
      - Runs in CI
      - Note
    * - mod_lp
-     - 1224 to 1630
+     - 1083 to 1603
      - 5
-     - 224 to 264 time points a clock, 5 ns maximum step, default trtol
+     - 5 ns maximum step, default trtol
    * - mod_fr
-     - 936 to 995
+     - 977 to 1104
      - 5
-     - about 205 time points a clock with trtol=20
+     - trtol=20
    * - integ
-     - 1109 to 1173
+     - 748 to 837
      - 5
-     - full rate and low power, 0.1 ns maximum step in full rate
+     - full rate and low power, abstol=1e-10 and vntol=1e-5
    * - offset
-     - 108 to 141
+     - 85 to 150
      - 30
-     - one retimed flip-flop in place of the kit-cell counter
+     -
    * - blocks
-     - 145 to 172
+     - 105 to 149
      - 5
-     -
+     - KLU
    * - loop
-     - 30 to 37
+     - 33 to 48
      - 5, and 5 more for the planted fault
-     - ten held cases
+     - KLU, ten held cases
    * - bias_vbcg
-     - 10 to 12
+     - 9 to 14
      - 5
-     -
+     - KLU
    * - si_core configuration
-     - 55 in all
+     - 34 in all
      - 1
-     - DRC, LVS, extraction, core_loop at five corners and the layout fault
+     - DRC, LVS, core_loop at five corners and the layout fault, beside the modulator's run
 
-``.ci/run`` printed a wall time of 3272 s (54 minutes) and a CPU time of 22226 s (370 minutes); the
-specification part of the modulator's sign-off took 3158 s. Against the run of commit 351e173 the same
-morning (3135 s and 22542 s), mod_fr fell from 1201 to 1304 s a run and offset from 133 to 185 s a sample,
-but mod_lp (1185 to 1478 s then) and integ (855 to 874 s then) read longer, with the gga's P replica loop
-in both integrators and the machine loaded to eight runs for the whole spec part. The low-power deck keeps
-the default step control, because ``trtol=20`` let one step cross a whole ph_h edge and lose a toggle
-(failure note on the modulator step control), and integ keeps its ramped start and warm-up, because a start
-from the operating point read its steps on the gate-drive tail (failure note on the integ start). In this
-run integ's five runs were the last to finish. The run is still over the budget
-of 190 CPU minutes and 35 minutes on 8 cores, and a 2-core machine would exceed CI's 120 minutes. This stays
-open as ``ci_two_cores`` in the pending list.
+``.ci/run`` printed a wall time of 2812 s (46 minutes) and a CPU time of 20752 s (345 minutes), read by
+``times`` from the operating system for every process that the run waited for. The specification part of
+the modulator's sign-off took 2777 s and its planted fault 25 s. The five integ runs started about 31
+minutes into the run, after the modulator and offset runs, and were the last to end. The clean-clone CI of
+the previous commit, with the capacitors of the extraction in Magic's own order, took 2741 s and 19935 s.
+Against the schematic core (clean-clone CI of commit acc1548: 3272 s and 22226 s), mod_fr took 977 to 1104 s
+a run against 936 to 995 s and mod_lp 1083 to 1603 s against 1224 to 1630 s. integ took 748 to 837 s against
+1109 to 1173 s, with the extracted core and the tighter absolute tolerances together; the runs were not
+repeated with one change at a time, so the share of each is not known. blocks took 105 to 149 s against 145
+to 172 s, and KLU alone took it at tt from 195 to 173 s in two runs side by side. The run is still over the 190 CPU
+minutes that a 2-core machine needs to stay within CI's 120 minutes, so ``ci_two_cores`` stays in the
+pending list.
 
 1.5 Corner crossings (make record-crossings)
 --------------------------------------------

@@ -26,25 +26,26 @@ v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 
 The table gives the figures of the design as committed, by corner. Every bench simulates the integrator core
 (si_core and gga) from the merged extraction of its layout, with its wiring capacitance, the junction areas
-of every finger and mismatch scaled to each merged device's whole area, and every other block (input stage, DAC, comparator, bias, clkgen) from its schematic
-with junction areas and estimated wire loads. The figures come from `signoff run signoff/bundledelta.toml`
-in ngspice, started 2026-12-21 20:34 on a copy of the working tree with this change, which ended in SIGNOFF
-FAIL only because the planted input-stage fault was not yet listed as pending; every other failure was
-listed. phase_margin_extracted comes from `signoff run signoff/si_core.toml` on the same extraction (SIGNOFF
-PASS, 2026-12-21 20:24). No figure comes from a model, which is not built yet. The corners are tt, ss_cold
-(1.71 V, -20 °C), ff_hot (1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, -20 °C).
+of every finger and mismatch scaled to each merged device's whole area, and every other block (input stage,
+DAC, comparator, bias, clkgen) from its schematic with junction areas and estimated wire loads. The wiring
+between the cells is not drawn, so si_integrator and the benches keep its estimate (10 to 15 fF on x). The
+figures come from `.ci/run` on a clean clone of commit dba9b14 with an empty HOME (2026-12-21, started
+22:26), which ended in SIGNOFF OPEN for the modulator (every failure listed in `signoff/pending`) and SIGNOFF
+PASS for the drawn core, whose row phase_margin_extracted comes from `signoff run signoff/si_core.toml` in
+the same run. No figure comes from a model, which is not built yet. The corners are tt, ss_cold (1.71 V,
+-20 °C), ff_hot (1.89 V, 85 °C), sf_cold and fs_cold (1.71 V, -20 °C).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | density_lp_tt, ones density +5 µA minus -5 µA | 0.44 to 0.56 | 0.492 | | met |
 | density_lp | 0.44 to 0.56 | 0.492 | 0.492 to 0.516 over the corners | met |
 | density_fr_tt, +20 µA minus -20 µA | 0.44 to 0.56 | 0.508 | | met |
-| density_fr | 0.44 to 0.56 | 0.508 | 0.500 to 0.531 over the corners | met |
-| states_fr, largest state | ≤ 2 FS | 1.40 | 1.53 (sf_cold) | met |
-| states_lp | ≤ 2 FS | 1.33 | 1.38 (sf_cold) | met |
-| power_fr | ≤ 1.2 mW | 1.085 mW | | met |
+| density_fr | 0.44 to 0.56 | 0.508 | 0.508 to 0.531 over the corners | met |
+| states_fr, largest state | ≤ 2 FS | 1.57 | 1.61 (fs_cold) | met |
+| states_lp | ≤ 2 FS | 1.33 | 1.43 (fs_cold) | met |
+| power_fr | ≤ 1.2 mW | 1.084 mW | | met |
 | power_lp | ≤ 0.35 mW | 0.281 mW | | met |
-| startup_fr | ≤ 32 clocks | 12 | 17 (sf_cold, fs_cold) | met |
+| startup_fr | ≤ 32 clocks | 12 | 18 (sf_cold) | met |
 | startup_lp | ≤ 32 clocks | 11 | 18 (fs_cold) | met |
 | offset, 30 samples at ss_cold | ≤ 3 µA | | 3.47 µA, 13 samples over 3 µA | pending |
 | offset_stretch | ≤ 1.5 µA | | 3.47 µA | stretch, not met |
@@ -60,8 +61,8 @@ PASS, 2026-12-21 20:24). No figure comes from a model, which is not built yet. T
 | sndr_fr, sndr_lp, agreement_fr, agreement_lp | | | | not built |
 | decimator rows | | | | not built |
 
-On the schematic core, before this change, offset (2.20 µA), settle_error (0.066 %) and phase_margin_fr
-(56.7°) were met at every corner; the extracted core misses them, and they stay in `signoff/pending` with the
+On the schematic core (clean-clone CI of commit acc1548), offset (2.20 µA), settle_error (0.066 %) and
+phase_margin_fr (56.7°) were met at every corner; the extracted core misses them, and they stay in `signoff/pending` with the
 extracted figures above until the core is redrawn. The planted input-stage fault, which phase_margin_fr
 caught on the schematic core, cannot be caught while that row misses without it, and is listed there too.
 
