@@ -22,6 +22,14 @@ Switched-Current Memory Cell* (section "Proposed Virtually-Grounded Drain Class 
 The loop, normalised to full scale, is y1[n+1] = y1[n] + x[n] − v[n], y2[n+1] = y2[n] + y1[n]/4,
 v[n] = sgn(y1[n]/4 + y2[n]/2), which gives NTF = (1 − z⁻¹)².
 
+iref takes 10 µA into the pin, and full scale follows it. Full rate (±40 µA) is mode = 0 with range = 0, and
+low power (±10 µA) is mode = 1 with range = 1.
+
+Each half of the sample period holds one pulse of each phase, and the A and B cells take alternate halves. In
+full rate (31.25 ns half) ph_c is high from 0 to 12 ns, ph_f from 12.75 to 24.75 ns and ph_h from 25.5 to
+30.5 ns. In low power (125 ns half) they are high from 0 to 48 ns, 51 to 99 ns and 102 to 122 ns. The benches
+drive them through 100 Ω with edges of 0.3 ns (full rate) and 1.2 ns (low power), 10 to 90 %.
+
 ## Results
 
 The table gives the figures of the design as committed, by corner. Every bench simulates the integrator core
@@ -58,7 +66,8 @@ the same run. No figure comes from a model, which is not built yet. The corners 
 | input_gain_error, project goal (blocks, schematic blocks only) | ≤ 1 % | 0.94 % | 8.71 % (sf_cold) | pending |
 | comparator_decisions, project goal (blocks, schematic blocks only) | 0 wrong | 0 | 2 (ss_cold, fs_cold) | pending |
 | vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 99.7° FR, 93.8° LP | 97.7° FR, 93.2° LP (ff_hot) | met |
-| sndr_fr, sndr_lp, agreement_fr, agreement_lp | | | | not built |
+| sndr_fr, sndr_lp | ≥ 60 dB | | | not built; the noise bench's estimate from .noise (142 nA FR, 36 nA LP rms a sample at tt) already gives about 58 dB of thermal SNR in both modes, under the 60 dB limit |
+| agreement_fr, agreement_lp | | | | not built |
 | decimator rows | | | | not built |
 
 On the schematic core (clean-clone CI of commit acc1548), offset (2.20 µA), settle_error (0.066 %) and
