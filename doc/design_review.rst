@@ -255,8 +255,8 @@ of the modulator configuration (20:34) whose netlists held the same capacitors i
      - Fix
      - Covered by
    * - D1
-     - The noise bench gives 142 nA (FR) and 36 nA (LP) rms per sample at tt against 75 and 19 nA, an
-       estimate from .noise, about 58 dB of thermal SNR in both modes.
+     - The noise bench gives 142 nA (FR) and 36 nA (LP) rms per sample at tt on the schematic core
+       against 75 and 19 nA, an estimate from .noise, about 58 dB of thermal SNR in both modes.
      - Serious
      - Not fixed yet.
      - noise bench; *pending* as sndr_fr and sndr_lp, which come with the model.

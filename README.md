@@ -66,7 +66,7 @@ the same run. No figure comes from a model, which is not built yet. The corners 
 | input_gain_error, project goal (blocks, schematic blocks only) | ≤ 1 % | 0.94 % | 8.71 % (sf_cold) | pending |
 | comparator_decisions, project goal (blocks, schematic blocks only) | 0 wrong | 0 | 2 (ss_cold, fs_cold) | pending |
 | vbcg replica loop margin, project goals (bias_vbcg) | ≥ 55° | 99.7° FR, 93.8° LP | 97.7° FR, 93.2° LP (ff_hot) | met |
-| sndr_fr, sndr_lp | ≥ 60 dB | | | not built; the noise bench's estimate from .noise (142 nA FR, 36 nA LP rms a sample at tt) already gives about 58 dB of thermal SNR in both modes, under the 60 dB limit |
+| sndr_fr, sndr_lp | ≥ 60 dB | | | not built; the noise bench's estimate from .noise (142 nA FR, 36 nA LP rms a sample at tt) already gives about 58 dB of thermal SNR in both modes, under the 60 dB limit (schematic core, `signoff sim signoff/bundledelta.toml noise --corner tt --schematic` on commit ff7fd88; the noise bench does not run on the extracted core yet, because it names the schematic's devices) |
 | agreement_fr, agreement_lp | | | | not built |
 | decimator rows | | | | not built |
 
